@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# Makefile    Davit-rail netlists, sizing, benches and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+CONFIGS  := $(wildcard signoff/*.toml)
+RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES  := openloop loop psrr tracking settling quiescent function startup trim
+
+include xschem/netlist.mk
+
+.PHONY: all typical size test pytest signoff clean
+
+# ---------------------------------------------------------------------------
+# Benches at typical
+# ---------------------------------------------------------------------------
+all: typical
+
+typical: netlist
+	$(SIGNOFF) sim signoff/davit_rail.toml $(BENCHES) --corner tt_3v3_27 --samples 0
+	@cat build/signoff/davit_rail.sim.$$(echo $(BENCHES) | tr " " "+")/spec/table.md
+
+# ---------------------------------------------------------------------------
+# Sizing: writes sizing/history.csv, sizing/sizes.json and the schematics
+# ---------------------------------------------------------------------------
+size: netlist
+	$(PYTHON) -m davit.size
+	rm -f $(DAVIT_SPICE)
+	$(MAKE) netlist
+
+# ---------------------------------------------------------------------------
+# Continuous integration
+# ---------------------------------------------------------------------------
+test: netlist pytest signoff
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@status=0; for config in $(RUNNABLE); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+* tracking.sp    Tracking error over the input range, 10 kOhm load
+* ---------------------------------------------------------------------------
+
+.include ../spice/davit_rail.spice
+.param vdd=3.3
+
+* ---------------------------------------------------------------------------
+* Supply, reference and trim at mid-code
+* ---------------------------------------------------------------------------
+VDD    vdd   0     {vdd}
+IBIAS  vdd   ibias 10u
+xdut   vdd 0 inp out out ibias vdd 0 0 0 0 0 davit_rail
+
+* ---------------------------------------------------------------------------
+* Input sweep source and load to mid-supply
+* ---------------------------------------------------------------------------
+VIN    src   0     {vdd/2}
+RSRC   src   inp   1k
+VMID   mid   0     {vdd/2}
+RLOAD  out   mid   10k
+CLOAD  out   0     5p
+
+.save v(vdd) v(inp) v(out)
+.save @n.xdut.xsumming.xms1.nsg13_hv_pmos[vds] @n.xdut.xsumming.xms1.nsg13_hv_pmos[vdss]
+.save @n.xdut.xsumming.xms2.nsg13_hv_pmos[vds] @n.xdut.xsumming.xms2.nsg13_hv_pmos[vdss]
+.save @n.xdut.xsumming.xmc1.nsg13_hv_pmos[vds] @n.xdut.xsumming.xmc1.nsg13_hv_pmos[vdss]
+.save @n.xdut.xsumming.xmc2.nsg13_hv_pmos[vds] @n.xdut.xsumming.xmc2.nsg13_hv_pmos[vdss]
+.save @n.xdut.xsumming.xmd1.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmd1.nsg13_hv_nmos[vdss]
+.save @n.xdut.xsumming.xmd2.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmd2.nsg13_hv_nmos[vdss]
+.save @n.xdut.xsumming.xmm1.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmm1.nsg13_hv_nmos[vdss]
+.save @n.xdut.xsumming.xmm2.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmm2.nsg13_hv_nmos[vdss]
+
+.control
+set num_threads=1
+op
+let error_mid = v(out) - v(inp)
+let sweep_end = v(vdd) - 0.2
+dc vin 0.2 $&sweep_end 0.02
+let error = v(out) - v(inp) - op1.error_mid
+let tracking_mv = 1000*vecmax(abs(error))
+
+* Saturation margin of the summing stacks
+let margin = 10
+let room = vecmin(abs(@n.xdut.xsumming.xms1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsumming.xms1.nsg13_hv_pmos[vdss]))
+if room < margin
+  let margin = room
+end
+let room = vecmin(abs(@n.xdut.xsumming.xms2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsumming.xms2.nsg13_hv_pmos[vdss]))
+if room < margin
+  let margin = room
+end
+let room = vecmin(abs(@n.xdut.xsumming.xmc1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsumming.xmc1.nsg13_hv_pmos[vdss]))
+if room < margin
+  let margin = room
+end
+let room = vecmin(abs(@n.xdut.xsumming.xmc2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsumming.xmc2.nsg13_hv_pmos[vdss]))
+if room < margin
+  let margin = room
+end
+let room = vecmin(abs(@n.xdut.xsumming.xmd1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsumming.xmd1.nsg13_hv_nmos[vdss]))
+if room < margin
+  let margin = room
+end
+let room = vecmin(abs(@n.xdut.xsumming.xmd2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsumming.xmd2.nsg13_hv_nmos[vdss]))
+if room < margin
+  let margin = room
+end
+let room = vecmin(abs(@n.xdut.xsumming.xmm1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsumming.xmm1.nsg13_hv_nmos[vdss]))
+if room < margin
+  let margin = room
+end
+let room = vecmin(abs(@n.xdut.xsumming.xmm2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsumming.xmm2.nsg13_hv_nmos[vdss]))
+if room < margin
+  let margin = room
+end
+let headroom_mv = 1000*margin
+print tracking_mv headroom_mv
+.endc
+.end

@@ -1,0 +1,311 @@
+# ---------------------------------------------------------------------------
+# size.py    Sizing flow: annealing, refinement, acceptance
+# ---------------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import json
+import logging
+import math
+import os
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from . import anneal, benches, corners, history, ngspice, refine, sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "size"
+HISTORY = ROOT / "sizing" / "history.csv"
+RESULT = ROOT / "sizing" / "sizes.json"
+
+COST_CORNERS = ("ss_3v0_m40", "ss_3v0_85", "ff_3v6_m40", "ff_3v6_85")
+SEEDS = range(1, 31)
+UM = 1e-6
+
+log = logging.getLogger("davit.sizing")
+
+
+# ---------------------------------------------------------------------------
+# Design space
+# ---------------------------------------------------------------------------
+
+# Lower bounds are the matching floors: NMOS pair WL 400 um2 (20 fingers of
+# 10 um at L 2 um), PMOS pair WL 240 um2 (12 fingers at L 2 um), lower mirror
+# 24 fingers at L 4 um, degeneration 12 um wide and 24 um long or more, tails
+# of 80 uA or more. Tails and upper sources are multiples of the 10 uA bias
+# diodes.
+SPACE = anneal.Space([
+    anneal.Variable.grid("n_pair_fingers",      20,   28,   1),
+    anneal.Variable.grid("p_pair_fingers",      12,   20,   1),
+    anneal.Variable.grid("tail_ratio",          8,    10,   1),
+    anneal.Variable.grid("upper_ratio",         12,   16,   1),
+    anneal.Variable.grid("mirror_fingers",      24,   36,   1),
+    anneal.Variable.grid("degeneration_um",     24,   48,   4),
+    anneal.Variable.choice("p_cascode_um",      (0.5, 1.0, 1.5)),
+    anneal.Variable.choice("n_cascode_um",      (0.5, 1.0, 1.5)),
+    anneal.Variable.grid("output_p_fingers",    10,   20,   1),
+    anneal.Variable.grid("output_n_fingers",    4,    10,   1),
+    anneal.Variable.grid("miller_um",           30.0, 50.0, 0.5),
+    anneal.Variable.grid("zero_um",             2,    40,   2),
+    anneal.Variable.grid("float_p_fingers",     3,    8,    1),
+])
+
+START = {
+    "n_pair_fingers": 20, "p_pair_fingers": 14, "tail_ratio": 8, "upper_ratio": 13, "mirror_fingers": 30,
+    "degeneration_um": 36, "p_cascode_um": 1.0, "n_cascode_um": 0.5, "output_p_fingers": 10,
+    "output_n_fingers": 4, "miller_um": 48.0, "zero_um": 34, "float_p_fingers": 8,
+}
+
+
+def devices(point):
+    """{cell: {device: {attribute: value}}} for one point of the space."""
+    def fingers(name, width, length):
+        count = int(point[name])
+        return {"w": width * count * UM, "l": length * UM, "ng": count}
+
+    n_pair = fingers("n_pair_fingers", 10, 2)
+    p_pair = fingers("p_pair_fingers", 10, 2)
+    upper = fingers("upper_ratio", 20, 4)
+    mirror = fingers("mirror_fingers", 10, 4)
+    degeneration = {"w": 12 * UM, "l": point["degeneration_um"] * UM}
+    p_cascode = {"l": point["p_cascode_um"] * UM}
+    n_cascode = {"l": point["n_cascode_um"] * UM}
+    miller = {"w": point["miller_um"] * UM, "l": point["miller_um"] * UM}
+    zero = {"l": point["zero_um"] * UM}
+    float_p = fingers("float_p_fingers", 5, 0.5)
+    float_n = {"w": 27 * UM, "l": 0.5 * UM, "ng": 3}
+    return {
+        "davit_input":   {"MN1": n_pair, "MN2": n_pair, "MP1": p_pair, "MP2": p_pair,
+                          "MNT": fingers("tail_ratio", 10, 2), "MPT": fingers("tail_ratio", 20, 4)},
+        "davit_summing": {"MS1": upper, "MS2": upper, "MM1": mirror, "MM2": mirror,
+                          "R1": degeneration, "R2": degeneration,
+                          "MC1": p_cascode, "MC2": p_cascode, "MD1": n_cascode, "MD2": n_cascode,
+                          "MFP": float_p, "MFN": float_n},
+        "davit_output":  {"MPO": fingers("output_p_fingers", 10, 0.45), "MNO": fingers("output_n_fingers", 10, 0.45),
+                          "C1": miller, "C2": miller, "RZ1": zero, "RZ2": zero,
+                          "MFP": float_p, "MFN": float_n},
+    }
+
+
+# ---------------------------------------------------------------------------
+# Cost
+# ---------------------------------------------------------------------------
+
+COST_BENCHES = (("openloop", {}), ("loop", {"level": 0.5}), ("psrr", {}), ("tracking", {}),
+                ("settling", {"level": 0.5}), ("quiescent", {}))
+
+# Design targets and the specification's limits, per corner
+TARGETS = {"gain_db": 90, "pm_deg": 62, "psrr_db": 42, "settling_ns": 220, "iq_ma": 0.75,
+           "headroom_mv": 50, "tracking_mv": 1.5}
+LIMITS = {"gain_db": 80, "pm_deg": 55, "psrr_db": 36, "settling_ns": 300, "iq_ma": 0.9, "tracking_mv": 2}
+MISSED = 10.0
+MISMATCH_SEEDS = (101, 102, 103, 104, 105, 106)
+DAC_FULL_SCALE_UA = 3
+
+
+def dr9_short(point):
+    """uA by which an upper source falls short of 1.2 tails plus the DAC's full scale."""
+    return max(0.0, 1.2 * 10 * point["tail_ratio"] + DAC_FULL_SCALE_UA - 10 * point["upper_ratio"])
+
+
+def corner_cost(figures):
+    """Cost of one corner's figures: distance from the targets plus a penalty for each missed limit."""
+    psrr = min(figures["psrr_vdd_db"], figures["psrr_gnd_db"])
+    cost = 0.5 * max(0.0, TARGETS["gain_db"] - figures["gain_db"])
+    cost += 1.0 * max(0.0, TARGETS["pm_deg"] - figures["pm_deg"])
+    cost += 0.5 * max(0.0, TARGETS["psrr_db"] - psrr)
+    cost += figures["settling_ns"] / 100 + 0.05 * max(0.0, figures["settling_ns"] - TARGETS["settling_ns"])
+    cost += 10 * max(0.0, figures["iq_ma"] - TARGETS["iq_ma"])
+    cost += 0.02 * max(0.0, TARGETS["headroom_mv"] - figures["headroom_mv"])
+    cost += figures["tracking_mv"] + 2 * max(0.0, figures["tracking_mv"] - TARGETS["tracking_mv"])
+    cost -= 0.02 * figures["ugb_mhz"]
+    missed = [figures["gain_db"] < LIMITS["gain_db"], figures["pm_deg"] < LIMITS["pm_deg"],
+              psrr < LIMITS["psrr_db"], figures["settling_ns"] > LIMITS["settling_ns"],
+              figures["iq_ma"] > LIMITS["iq_ma"], figures["tracking_mv"] > LIMITS["tracking_mv"]]
+    return cost + MISSED * sum(missed)
+
+
+def measure(job):
+    """Worker: one point at one corner, every cost bench in its own folder."""
+    folder, point, corner_name = job
+    top = benches.circuit(folder, devices(point))
+    if corner_name == "mismatch":
+        # Tracking over six samples kept apart from the acceptance seeds, as a matching term
+        typical = corners.corner("tt_3v3_27")
+        errors = [benches.run("tracking", top, typical, folder, seed=seed)["tracking_mv"] for seed in MISMATCH_SEEDS]
+        return {"mismatch_mv": math.sqrt(sum(error * error for error in errors) / len(errors))}
+    corner = corners.corner(corner_name)
+    figures = {}
+    for name, params in COST_BENCHES:
+        figures.update(benches.run(name, top, corner, folder, params=params))
+    wanted = ("gain_db", "pm_deg", "ugb_mhz", "psrr_vdd_db", "psrr_gnd_db", "settling_ns", "overshoot_pct",
+              "tracking_mv", "headroom_mv", "iq_ma")
+    return {key: figures[key] for key in wanted}
+
+
+class Evaluator:
+    """Batched evaluation, one ngspice thread a worker and one run folder a job."""
+
+    def __init__(self, workers):
+        self.pool = concurrent.futures.ProcessPoolExecutor(max_workers=workers)
+        self.count = 0
+
+    def __call__(self, points):
+        jobs = []
+        for point in points:
+            self.count += 1
+            for corner in (*COST_CORNERS, "mismatch"):
+                jobs.append((WORK / f"eval{self.count:04d}" / corner, dict(point), corner))
+        outcomes = list(self.pool.map(_guarded, jobs))
+        results = []
+        for number, point in enumerate(points):
+            width = len(COST_CORNERS) + 1
+            share = outcomes[number * width:(number + 1) * width]
+            if any(isinstance(outcome, str) for outcome in share):
+                error = next(outcome for outcome in share if isinstance(outcome, str))
+                results.append(anneal.Result(math.nan, {}, True, error))
+                continue
+            figures = dict(zip((*COST_CORNERS, "mismatch"), share))
+            cost = sum(corner_cost(figures[corner]) for corner in COST_CORNERS)
+            cost += 6 * figures["mismatch"]["mismatch_mv"] + 2 * dr9_short(point)
+            results.append(anneal.Result(cost, figures))
+        for job in jobs:
+            shutil.rmtree(job[0].parent, ignore_errors=True)
+        return results
+
+
+def _guarded(job):
+    try:
+        return measure(job)
+    except (ngspice.SimulationError, KeyError, OSError) as error:
+        return f"{type(error).__name__}: {error}"
+
+
+# ---------------------------------------------------------------------------
+# Acceptance
+# ---------------------------------------------------------------------------
+
+def _accept_job(job):
+    folder, point, corner_name, name, params, seed = job
+    corner = corners.corner(corner_name)
+    top = benches.circuit(folder, devices(point))
+    try:
+        return benches.run(name, top, corner, folder, seed=seed, params=params)
+    except ngspice.SimulationError as error:
+        return {"error": str(error)}
+
+
+def acceptance_jobs(point):
+    """One job a bench, corner, level and seed, each with a run folder of its own."""
+    folder = WORK / "accept"
+    plain = [("openloop", {}), ("psrr", {}), ("tracking", {}), ("function", {})]
+    plain += [("loop", {"level": level}) for level in (0, 0.5, 1)]
+    plain += [("settling", {"level": level}) for level in (0, 0.5, 1)]
+    jobs = [(corner, name, params, None) for corner in corners.corners() for name, params in plain]
+    jobs.append(("tt_3v3_27", "quiescent", {}, None))
+    jobs += [("tt_3v3_27", "tracking", {}, seed) for seed in SEEDS]
+    return [(folder / f"job{number:03d}", point, *job) for number, job in enumerate(jobs)]
+
+
+def check(point, pool):
+    """{corner or seed: every row holds}, from the benches of the specification's binding rows."""
+    jobs = acceptance_jobs(point)
+    outcomes = list(pool.map(_accept_job, jobs))
+    verdicts, worst = {}, {}
+    for job, values in zip(jobs, outcomes):
+        corner, name, seed = job[2], job[3], job[5]
+        key = f"seed{seed}" if seed else corner
+        held = "error" not in values and {
+            "openloop": lambda: values["gain_db"] >= 80,
+            "psrr": lambda: min(values["psrr_vdd_db"], values["psrr_gnd_db"]) >= 36,
+            "tracking": lambda: values["tracking_mv"] <= 2,
+            "function": lambda: values["error_mv"] <= 3.4,
+            "loop": lambda: values["pm_deg"] >= 55,
+            "settling": lambda: values["settling_ns"] <= 300,
+            "quiescent": lambda: values["iq_ma"] <= 0.9,
+        }[name]()
+        verdicts[key] = verdicts.get(key, True) and bool(held)
+        for figure in ("gain_db", "psrr_vdd_db", "psrr_gnd_db", "tracking_mv", "error_mv", "pm_deg", "settling_ns", "iq_ma"):
+            if figure in values:
+                label = f"{figure}@{'mismatch' if seed else corner}"
+                low = figure in ("gain_db", "psrr_vdd_db", "psrr_gnd_db", "pm_deg")
+                worst[label] = min(worst.get(label, math.inf), values[figure]) if low else max(worst.get(label, -math.inf), values[figure])
+    shutil.rmtree(WORK / "accept", ignore_errors=True)
+    return verdicts, worst
+
+
+# ---------------------------------------------------------------------------
+# Flow
+# ---------------------------------------------------------------------------
+
+ACCEPT_TRIES = 4
+
+
+def ranked(record, count):
+    """The annealer's cheapest grid points from the history, best first."""
+    rows = [row for row in record.rows if row["phase"] == "anneal" and row["accepted"] != "failed" and row["cost"]]
+    rows.sort(key=lambda row: float(row["cost"]))
+    return [{name: float(row[name]) for name in SPACE.names} for row in rows[:count]]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m davit.size", description="Size the Davit-rail cells.")
+    parser.add_argument("--evaluations", type=int, default=400, help="annealing evaluations (at most 400)")
+    parser.add_argument("--iterations", type=int, default=10, help="trust-constr iterations (at most 10)")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--no-write", action="store_true", help="leave the schematics as they are")
+    args = parser.parse_args(argv)
+    if not 0 < args.evaluations <= 400 or not 0 <= args.iterations <= 10:
+        parser.error("the counted limits are 400 annealing evaluations and 10 trust-constr iterations")
+    logging.basicConfig(level=logging.INFO, format="%(message)s")
+
+    shutil.rmtree(WORK, ignore_errors=True)
+    record = history.History(HISTORY, SPACE.names)
+    evaluate = Evaluator(args.workers)
+
+    began = time.perf_counter()
+    found = anneal.anneal(SPACE, evaluate, START, args.seed, max_evaluations=args.evaluations,
+                          batch=args.workers, cost_scale=5.0, history=record)
+    log.info("anneal best cost %.3f after %d evaluations, %.0f s", found.best_cost, found.evaluations,
+             time.perf_counter() - began)
+
+    began = time.perf_counter()
+    polished = refine.refine(SPACE, evaluate, found.best_point, max_iterations=args.iterations, history=record)
+    log.info("refine cost %.3f after %d iterations, %.0f s", polished.cost, polished.iterations,
+             time.perf_counter() - began)
+
+    # Candidates: the refined point, then the annealer's best points in order of cost
+    candidates = [polished.point, found.best_point, *ranked(record, ACCEPT_TRIES), START]
+    chosen, worst = None, {}
+    for step, candidate in enumerate(dict.fromkeys(json.dumps(SPACE.snap(point), sort_keys=True) for point in candidates), 1):
+        point = json.loads(candidate)
+        began = time.perf_counter()
+        figures = {}
+
+        def judged(snapped):
+            verdicts, found_worst = check(snapped, evaluate.pool)
+            figures.update(found_worst)
+            return verdicts
+
+        passed, reasons = refine.accept(SPACE, point, judged, history=record, step=step)
+        log.info("acceptance %d: %s in %.0f s", step, "accepted" if passed else ", ".join(reasons), time.perf_counter() - began)
+        if passed:
+            chosen, worst = point, figures
+            break
+    evaluate.pool.shutdown()
+    if chosen is None:
+        log.error("no candidate held at every corner and seed; the schematics are unchanged")
+        return 1
+
+    RESULT.write_text(json.dumps({"point": chosen, "acceptance": worst}, indent=2, sort_keys=True) + "\n")
+    if not args.no_write:
+        sizes.write_schematics(devices(chosen), note=f" (sizing/history.csv, seed {args.seed})")
+    log.info("accepted point written: %s", json.dumps(chosen, sort_keys=True))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

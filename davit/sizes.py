@@ -1,0 +1,73 @@
+# ---------------------------------------------------------------------------
+# sizes.py    Device sizes written into schematics and netlists
+# ---------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("davit_input", "davit_summing", "davit_output", "davit_bias", "davit_trim")
+MARK = "sizes written by make size"
+
+
+def number(value):
+    """A size as xschem and ngspice read it, in metres or a plain count."""
+    if isinstance(value, int):
+        return str(value)
+    for scale, unit in ((1e-6, "u"), (1e-9, "n")):
+        scaled = value / scale
+        if abs(scaled) >= 0.1:
+            return f"{round(scaled, 4):g}{unit}"
+    return f"{value:g}"
+
+
+def set_schematic(text, device, attributes):
+    """Rewrite the attributes of one xschem instance, found by its name."""
+    pattern = re.compile(r"(\{name=" + re.escape(device) + r"\s[^}]*\})")
+    found = pattern.search(text)
+    if not found:
+        raise KeyError(f"no instance {device} in the schematic")
+    block = found[1]
+    for key, value in attributes.items():
+        block, count = re.subn(rf"(?<=\s){key}=\S+(?=[\s}}])", f"{key}={number(value)}", block)
+        if count != 1:
+            raise KeyError(f"instance {device} has no single attribute {key}")
+    return text[:found.start()] + block + text[found.end():]
+
+
+def set_netlist(text, device, attributes):
+    """Rewrite the sizes of one instance line (X<name>) of a SPICE netlist."""
+    pattern = re.compile(rf"(?im)^(x{re.escape(device)}\s.*)$")
+    found = pattern.search(text)
+    if not found:
+        raise KeyError(f"no instance X{device} in the netlist")
+    line = found[1]
+    for key, value in attributes.items():
+        line, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={number(value)}", line)
+        if count != 1:
+            raise KeyError(f"instance X{device} has no single attribute {key}")
+    return text[:found.start()] + line + text[found.end():]
+
+
+def write_schematics(devices, folder=ROOT / "xschem", note=""):
+    """Write {cell: {device: {attribute: value}}} into the cells' schematics."""
+    for cell, table in devices.items():
+        path = Path(folder) / f"{cell}.sch"
+        text = path.read_text()
+        for device, attributes in table.items():
+            text = set_schematic(text, device, attributes)
+        text = re.sub(r"(?m)^T \{" + MARK + r"[^}]*\}[^\n]*\n", "", text)
+        listed = ", ".join(sorted(table))
+        text += f"T {{{MARK}{note}: {listed}}} -480 -480 0 0 0.3 0.3 {{}}\n"
+        path.write_text(text)
+
+
+def netlists(devices, source=ROOT / "build" / "netlist"):
+    """{cell: netlist text} with the given sizes, from the netlisted cells."""
+    texts = {}
+    for cell in CELLS:
+        text = (Path(source) / f"{cell}.spice").read_text()
+        for device, attributes in devices.get(cell, {}).items():
+            text = set_netlist(text, device, attributes)
+        texts[cell] = text
+    return texts

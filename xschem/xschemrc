@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------
+# xschemrc    Kit setup plus the project cell library
+# ------------------------------------------------------------------
+
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_dir [file normalize [file dirname [info script]]/../build/netlist]
