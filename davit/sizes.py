@@ -21,32 +21,29 @@ def number(value):
     return f"{value:g}"
 
 
-def set_schematic(text, device, attributes):
-    """Rewrite the attributes of one xschem instance, found by its name."""
-    pattern = re.compile(r"(\{name=" + re.escape(device) + r"\s[^}]*\})")
-    found = pattern.search(text)
+def _rewrite(text, pattern, attribute_end, device, attributes, what):
+    """Rewrite key=value attributes inside the one match of pattern."""
+    found = re.search(pattern, text)
     if not found:
-        raise KeyError(f"no instance {device} in the schematic")
+        raise KeyError(f"no {what} {device}")
     block = found[1]
     for key, value in attributes.items():
-        block, count = re.subn(rf"(?<=\s){key}=\S+(?=[\s}}])", f"{key}={number(value)}", block)
+        block, count = re.subn(rf"(?<=\s){key}=\S+{attribute_end}", f"{key}={number(value)}", block)
         if count != 1:
-            raise KeyError(f"instance {device} has no single attribute {key}")
+            raise KeyError(f"{what} {device} has no single attribute {key}")
     return text[:found.start()] + block + text[found.end():]
+
+
+def set_schematic(text, device, attributes):
+    """Rewrite the attributes of one xschem instance, found by its name."""
+    pattern = r"(\{name=" + re.escape(device) + r"\s[^}]*\})"
+    return _rewrite(text, pattern, r"(?=[\s}])", device, attributes, "schematic instance")
 
 
 def set_netlist(text, device, attributes):
     """Rewrite the sizes of one instance line (X<name>) of a SPICE netlist."""
-    pattern = re.compile(rf"(?im)^(x{re.escape(device)}\s.*)$")
-    found = pattern.search(text)
-    if not found:
-        raise KeyError(f"no instance X{device} in the netlist")
-    line = found[1]
-    for key, value in attributes.items():
-        line, count = re.subn(rf"(?<=\s){key}=\S+", f"{key}={number(value)}", line)
-        if count != 1:
-            raise KeyError(f"instance X{device} has no single attribute {key}")
-    return text[:found.start()] + line + text[found.end():]
+    pattern = rf"(?im)^(x{re.escape(device)}\s.*)$"
+    return _rewrite(text, pattern, "", device, attributes, "netlist instance")
 
 
 def write_schematics(devices, folder=ROOT / "xschem", note=""):

@@ -104,3 +104,15 @@ A trial sizing run of 120 annealing evaluations and four trust-constr
 iterations met every row at the five corners, and its refined point missed
 the tracking row on samples 15 and 18 (2.15 mV and 2.00 mV), so no size was
 written. This led to the matching floors and the matching term of note 3.
+
+7 Acceptance jobs sharing a run folder
+======================================
+
+The sizing run that first wrote sizes (200 annealing evaluations, five
+trust-constr iterations) rejected the refined point and the annealer's best
+point on tracking sample 15, and one candidate on a typical-corner bench
+whose figure did not belong to the point. The acceptance jobs of one
+candidate had been given one run folder per corner, so two jobs running side
+by side at tt_3v3_27 wrote and read the same ngspice output. Every acceptance
+job now has a folder of its own. That run accepted only the starting point,
+which then met every row at the five corners and over the 30 seeds.

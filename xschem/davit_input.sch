@@ -56,7 +56,7 @@ C {lab_pin.sym} 100 200 0 1 {name=p25 sig_type=std_logic lab=TP}
 N 100 140 200 140 {lab=VDD}
 C {lab_pin.sym} 200 140 0 1 {name=p26 sig_type=std_logic lab=VDD}
 T {PMOS tail, tail_ratio x VBP diode, 80 uA floor} 10 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 140 0 0 {name=MP1 l=2u w=140u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 140 0 0 {name=MP1 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 140 0 0 {name=p27 sig_type=std_logic lab=INN}
 N 420 110 420 80 {lab=TP}
 C {lab_pin.sym} 420 80 0 1 {name=p28 sig_type=std_logic lab=TP}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 420 200 0 1 {name=p29 sig_type=std_logic lab=FB1}
 N 420 140 520 140 {lab=TP}
 C {lab_pin.sym} 520 140 0 1 {name=p30 sig_type=std_logic lab=TP}
 T {PMOS pair, L 2u, WL 240 um2 floor} 330 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 140 0 0 {name=MP2 l=2u w=140u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 140 0 0 {name=MP2 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 140 0 0 {name=p31 sig_type=std_logic lab=INP}
 N 740 110 740 80 {lab=TP}
 C {lab_pin.sym} 740 80 0 1 {name=p32 sig_type=std_logic lab=TP}

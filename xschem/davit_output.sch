@@ -38,7 +38,7 @@ C {lab_pin.sym} 420 -220 0 1 {name=p18 sig_type=std_logic lab=GN}
 N 420 -280 520 -280 {lab=VSS}
 C {lab_pin.sym} 520 -280 0 1 {name=p19 sig_type=std_logic lab=VSS}
 T {class-AB pair, ratio to MNR2 sets quiescent} 330 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -280 0 0 {name=MPO l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -280 0 0 {name=MPO l=0.45u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 0 {name=p20 sig_type=std_logic lab=GP}
 N 740 -310 740 -340 {lab=VDD}
 C {lab_pin.sym} 740 -340 0 1 {name=p21 sig_type=std_logic lab=VDD}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 740 -220 0 1 {name=p22 sig_type=std_logic lab=OUT}
 N 740 -280 840 -280 {lab=VDD}
 C {lab_pin.sym} 840 -280 0 1 {name=p23 sig_type=std_logic lab=VDD}
 T {output PMOS, ratio to MPR1 sets quiescent} 650 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -280 0 0 {name=MNO l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -280 0 0 {name=MNO l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=p24 sig_type=std_logic lab=GN}
 N 1060 -310 1060 -340 {lab=OUT}
 C {lab_pin.sym} 1060 -340 0 1 {name=p25 sig_type=std_logic lab=OUT}
@@ -112,25 +112,25 @@ N 1700 140 1800 140 {lab=VDD}
 C {lab_pin.sym} 1800 140 0 1 {name=p51 sig_type=std_logic lab=VDD}
 T {stack source, 10 uA, VBP copy} 1610 220 0 0 0.25 0.25 {}
 T {Cascoded Miller compensation} 0 420 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cmim.sym} 80 560 0 0 {name=C1 model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 560 0 0 {name=C1 model=cap_cmim w=47.5u l=47.5u m=1 spiceprefix=X}
 N 80 530 80 500 {lab=OUT}
 C {lab_pin.sym} 80 500 0 1 {name=p52 sig_type=std_logic lab=OUT}
 N 80 590 80 620 {lab=C1}
 C {lab_pin.sym} 80 620 0 1 {name=p53 sig_type=std_logic lab=C1}
 T {Miller cap to FT2, side sets bandwidth} 10 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 400 560 0 0 {name=RZ1 w=1u l=34u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 560 0 0 {name=RZ1 w=1u l=40u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 400 530 400 500 {lab=C1}
 C {lab_pin.sym} 400 500 0 1 {name=p54 sig_type=std_logic lab=C1}
 N 400 590 400 620 {lab=FT2}
 C {lab_pin.sym} 400 620 0 1 {name=p55 sig_type=std_logic lab=FT2}
 T {rsil zero resistor, length from sizing} 330 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 720 560 0 0 {name=C2 model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 560 0 0 {name=C2 model=cap_cmim w=47.5u l=47.5u m=1 spiceprefix=X}
 N 720 530 720 500 {lab=OUT}
 C {lab_pin.sym} 720 500 0 1 {name=p56 sig_type=std_logic lab=OUT}
 N 720 590 720 620 {lab=C2}
 C {lab_pin.sym} 720 620 0 1 {name=p57 sig_type=std_logic lab=C2}
 T {Miller cap to FB2, side sets bandwidth} 650 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1040 560 0 0 {name=RZ2 w=1u l=34u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1040 560 0 0 {name=RZ2 w=1u l=40u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 1040 530 1040 500 {lab=C2}
 C {lab_pin.sym} 1040 500 0 1 {name=p58 sig_type=std_logic lab=C2}
 N 1040 590 1040 620 {lab=FB2}

@@ -23,7 +23,7 @@ C {ipin.sym} -480 140 0 0 {name=p12 lab=VBN}
 C {ipin.sym} -480 180 0 0 {name=p13 lab=VABP}
 C {ipin.sym} -480 220 0 0 {name=p14 lab=VABN}
 T {Upper sources and cascodes} 0 -420 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 -280 0 0 {name=MS1 l=4u w=260u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -280 0 0 {name=MS1 l=4u w=240u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -280 0 0 {name=p15 sig_type=std_logic lab=VBP}
 N 100 -310 100 -340 {lab=VDD}
 C {lab_pin.sym} 100 -340 0 1 {name=p16 sig_type=std_logic lab=VDD}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 100 -220 0 1 {name=p17 sig_type=std_logic lab=FT1}
 N 100 -280 200 -280 {lab=VDD}
 C {lab_pin.sym} 200 -280 0 1 {name=p18 sig_type=std_logic lab=VDD}
 T {upper source, 1.2 tails plus DAC, L 4u matching} 10 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -280 0 0 {name=MS2 l=4u w=260u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -280 0 0 {name=MS2 l=4u w=240u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -280 0 0 {name=p19 sig_type=std_logic lab=VBP}
 N 420 -310 420 -340 {lab=VDD}
 C {lab_pin.sym} 420 -340 0 1 {name=p20 sig_type=std_logic lab=VDD}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 420 620 0 1 {name=p45 sig_type=std_logic lab=FB2}
 N 420 560 520 560 {lab=VSS}
 C {lab_pin.sym} 520 560 0 1 {name=p46 sig_type=std_logic lab=VSS}
 T {lower cascode, short L for GN headroom} 330 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 560 0 0 {name=MM1 l=4u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 560 0 0 {name=MM1 l=4u w=330u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 560 0 0 {name=p47 sig_type=std_logic lab=Y1}
 N 740 530 740 500 {lab=FB1}
 C {lab_pin.sym} 740 500 0 1 {name=p48 sig_type=std_logic lab=FB1}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 740 620 0 1 {name=p49 sig_type=std_logic lab=S1}
 N 740 560 840 560 {lab=VSS}
 C {lab_pin.sym} 840 560 0 1 {name=p50 sig_type=std_logic lab=VSS}
 T {mirror, L 4u, 960 um2 floor for tracking} 650 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 560 0 0 {name=MM2 l=4u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 560 0 0 {name=MM2 l=4u w=330u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 560 0 0 {name=p51 sig_type=std_logic lab=Y1}
 N 1060 530 1060 500 {lab=FB2}
 C {lab_pin.sym} 1060 500 0 1 {name=p52 sig_type=std_logic lab=FB2}
@@ -115,13 +115,13 @@ C {lab_pin.sym} 1060 620 0 1 {name=p53 sig_type=std_logic lab=S2}
 N 1060 560 1160 560 {lab=VSS}
 C {lab_pin.sym} 1160 560 0 1 {name=p54 sig_type=std_logic lab=VSS}
 T {mirror, L 4u, 960 um2 floor for tracking} 970 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1360 560 0 0 {name=R1 w=12u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 560 0 0 {name=R1 w=12u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1360 530 1360 500 {lab=S1}
 C {lab_pin.sym} 1360 500 0 1 {name=p55 sig_type=std_logic lab=S1}
 N 1360 590 1360 620 {lab=VSS}
 C {lab_pin.sym} 1360 620 0 1 {name=p56 sig_type=std_logic lab=VSS}
 T {rppd degeneration, 12u wide for matching} 1290 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1680 560 0 0 {name=R2 w=12u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 560 0 0 {name=R2 w=12u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1680 530 1680 500 {lab=S2}
 C {lab_pin.sym} 1680 500 0 1 {name=p57 sig_type=std_logic lab=S2}
 N 1680 590 1680 620 {lab=VSS}
