@@ -116,3 +116,25 @@ candidate had been given one run folder per corner, so two jobs running side
 by side at tt_3v3_27 wrote and read the same ngspice output. Every acceptance
 job now has a folder of its own. That run accepted only the starting point,
 which then met every row at the five corners and over the 30 seeds.
+
+8 Sizing run whose sizes are committed
+======================================
+
+Two later sizing runs were cut off before they ended, one of them at 34
+evaluations when its machine stopped, and left no sizes. The run whose
+history and sizes are committed (`make size` with 200 annealing evaluations
+and five trust-constr iterations, seed 1, eight workers) took 1849 s for
+the annealing (8 of the 200 evaluations failed to simulate and were costed
+as misses), 130 s for the refinement (38 evaluations) and 15 s for the
+acceptance. The annealer's best cost was 15.4 and the refined cost 14.1.
+The refined point held at the five corners and over the 30 seeds at its
+first acceptance. Its thinnest figures at acceptance were the tracking error
+over mismatch, 1.94 mV against 2 mV, and the phase margin at ff_3v6_m40,
+59.0 degrees against 55. Against the starting point, accepted by the run
+of note 7, it has more gain (106.1 dB against 103.0 dB at its worst corner),
+phase margin and PSRR, and a higher supply current (0.76 mA against 0.63 mA
+at tt_3v3_27), longer worst settling (151 ns against 139 ns) and less
+tracking margin over mismatch (1.94 mV against 1.60 mV). The cost charges
+supply current only above its 0.75 mA target, settling at 0.01 a
+nanosecond, and tracking over mismatch only through six samples apart from
+the acceptance seeds, so the trade is the cost's own.

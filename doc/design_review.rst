@@ -120,3 +120,20 @@ review and R2-1 to R2-4 from the second.
        phase margin at ff_3v6_m40 with that floor in place.
      - sizing acceptance at five corners and 30 seeds; loop bench at
        ff_3v6_m40
+
+2 Figures of the second review's cases
+======================================
+
+`signoff run signoff/davit_rail.toml` on the committed sizes (2026-12-25,
+the run of the README's table) gave these worst figures:
+
+- R2-1: tracking error over the 30 samples at each one's trimmed code,
+  1.61 mV (sample 6) against 2 mV; at mid-code the same samples gave
+  1.94 mV (sample 15).
+- R2-2: PSRR at 100 kHz with the input at 0.2 V and VDD - 0.2 V, 42.8 dB
+  from VDD and 42.4 dB from ground (ss_3v0_85, input at 0.2 V), against
+  51.4 dB and 50.8 dB at mid-supply, so the rails cost about 8.5 dB.
+- R2-3: start-up with the input at 0.2 V and VDD - 0.2 V, 0.34 us at its
+  slowest (ss_3v0_85, 1 us ramp).
+- R2-4: phase margin 59.0 degrees at ff_3v6_m40 with the mirror at its
+  floor or above (33 fingers).

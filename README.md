@@ -49,7 +49,43 @@ The pins of davit_rail are listed below.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table is spec/table.md of `signoff run signoff/davit_rail.toml`
+(signoff 1.6c), run on 2026-12-25 on the committed sizes of the sizing run in
+Davit-rail design notes, note 8. Figures come from schematic simulation with estimated
+wire loads; nothing is drawn or extracted yet. Worst is over the five corners
+(typical, slow and fast at 3.0 V and 3.6 V, -40 C and 85 C), the levels and
+ramps of each row, and the 30 mismatch samples where a row has them. The run
+ended SIGNOFF OPEN: every row is met on the schematic except the model
+agreement row, which stands in signoff/pending because the Verilog-A model is
+not built yet. The area rows wait for the drawn core. The last four rows are
+the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.12233 | mV | tt_3v3_27 | 0.12233 | 0.12233 | met on the schematic |
+| Sampled error onto 5 pF at every corner | at most 3.4 | 0.22908 | mV | ff_3v6_85 | 0.059271 | 0.22908 | met on the schematic |
+| Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 106.13 | dB | ff_3v6_85 | 106.13 | 117.07 | met on the schematic |
+| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 58.953 | deg | ff_3v6_m40 level=0.5 | 58.953 | 81.823 | met on the schematic |
+| PSRR from VDD at 100 kHz, unity gain | at least 36 | 51.393 | dB | ss_3v0_85 | 51.393 | 55.928 | met on the schematic |
+| PSRR from ground at 100 kHz, unity gain | at least 36 | 50.832 | dB | ss_3v0_85 | 50.832 | 54.942 | met on the schematic |
+| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.05616 | mV | tt_3v3_27 sample 30 | 0.0023473 | 0.05616 | met on the schematic |
+| Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.16328 | mV | ff_3v6_85 | 0.022928 | 0.16328 | met on the schematic |
+| Tracking error over mismatch, trim at mid-code | at most 2 | 1.9437 | mV | tt_3v3_27 sample 15 | 0.12279 | 1.9437 | met on the schematic |
+| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 151.21 | ns | ss_3v0_85 level=1 | 77.376 | 151.21 | met on the schematic |
+| Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.76158 | mA | tt_3v3_27 | 0.76158 | 0.76158 | met on the schematic |
+| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 0.15118 | us | ff_3v6_m40 ramp_us=1 | 0 | 0.15118 | met on the schematic |
+| Verilog-A model against transistors, 1 V step settling time | at most 15 |  | % |  |  |  | not measured |
+| PSRR from VDD at 1 MHz, unity gain | at least 20 | 31.361 | dB | ss_3v0_85 | 31.361 | 35.925 | met on the schematic (stretch) |
+| PSRR from ground at 1 MHz, unity gain | at least 20 | 30.827 | dB | ss_3v0_85 | 30.827 | 34.929 | met on the schematic (stretch) |
+| Offset drift after trim, -40 C to 85 C | at most 5 | 1.0597 | uV/C | tt_3v3_27 sample 19 | 0.031964 | 1.0597 | met on the schematic (stretch) |
+| Offset before trim, standard deviation | no limit | 0.40209 | mV | tt_3v3_27, sigma of 30 samples | 0.40209 | 0.40209 | measured on the schematic (stretch) |
+| Input pairs, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Folded-cascode summing stage, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Class-AB output stage and compensation, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
+| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 42.82 | dB | ss_3v0_85 level=0 | 42.82 | 50.872 | met on the schematic |
+| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 42.42 | dB | ss_3v0_85 level=0 | 42.42 | 51.766 | met on the schematic |
+| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 0.34191 | us | ss_3v0_85 level=1 ramp_us=1 | 0 | 0.34191 | met on the schematic |
+| Tracking error over mismatch at the trimmed code | at most 2 | 1.6117 | mV | tt_3v3_27 sample 6 | 0.041495 | 1.6117 | met on the schematic |
 
 ## 3 Use
 
