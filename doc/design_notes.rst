@@ -108,8 +108,7 @@ written. This led to the matching floors and the matching term of note 3.
 7 Acceptance jobs sharing a run folder
 ======================================
 
-The sizing run that first wrote sizes (200 annealing evaluations, five
-trust-constr iterations) rejected the refined point and the annealer's best
+The sizing run that first wrote sizes rejected the refined point and the annealer's best
 point on tracking sample 15, and one candidate on a typical-corner bench
 whose figure did not belong to the point. The acceptance jobs of one
 candidate had been given one run folder per corner, so two jobs running side
@@ -120,7 +119,7 @@ which then met every row at the five corners and over the 30 seeds.
 8 Sizing run whose sizes are committed
 ======================================
 
-Two later sizing runs were cut off before they ended, one of them at 34
+Two later sizing runs were cut off before they ended, one of them after 33
 evaluations when its machine stopped, and left no sizes. The run whose
 history and sizes are committed (`make size` with 200 annealing evaluations
 and five trust-constr iterations, seed 1, eight workers) took 1849 s for
