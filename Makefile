@@ -4,9 +4,16 @@
 
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+JOBS     ?= 2
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      ?= ihp-sg13g2
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := openloop loop psrr tracking settling quiescent function startup trim
+BENCHES  := openloop loop psrr tracking settling noise quiescent function startup trim
+
+# The included netlist rules come first, so the default goal is named here.
+.DEFAULT_GOAL := all
 
 include xschem/netlist.mk
 
@@ -18,7 +25,7 @@ include xschem/netlist.mk
 all: typical
 
 typical: netlist
-	$(SIGNOFF) sim signoff/davit_rail.toml $(BENCHES) --corner tt_3v3_27 --samples 0
+	$(SIGNOFF) sim signoff/davit_rail.toml $(BENCHES) --corner tt_3v3_27 --samples 0 -j $(JOBS)
 	@cat build/signoff/davit_rail.sim.$$(echo $(BENCHES) | tr " " "+")/spec/table.md
 
 # ---------------------------------------------------------------------------
@@ -42,7 +49,7 @@ pytest:
 signoff: netlist
 	@status=0; for config in $(RUNNABLE); do \
 	    echo "== signoff run $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 clean:

@@ -22,10 +22,10 @@ CLOAD  out   0     5p
 
 .control
 set num_threads=1
-ac dec 40 1 1g
+ac dec 200 1 10g
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 40 1 1g
+ac dec 200 1 10g
 
 * Middlebrook's combination of the voltage and current loop gains
 let tv = -ac1.v(out)/ac1.v(inn)
@@ -38,8 +38,47 @@ let phase = 180/pi*cph(loopgain)
 meas ac ugb when magnitude=0 fall=last
 meas ac phase_ugb find phase when magnitude=0 fall=last
 meas ac phase_low find phase at=1
-let pm_deg = 180 + phase_ugb - 360*floor((phase_low + 180)/360)
+let turns = floor((phase_low + 180)/360)
+let pm_deg = 180 + phase_ugb - 360*turns
 let ugb_mhz = ugb/1e6
 print pm_deg ugb_mhz
+
+* Gain margin
+* Every crossing of -180 degrees (mod 360) above the unity-gain frequency
+* counts, since a resonance there can cross with less margin than the first.
+let shifted = phase - 360*turns + 180
+let hertz = real(frequency)
+let points = length(hertz)
+let index = 0
+let phase_crossings = 0
+let gm_db = 0
+while index < points - 1
+  if hertz[index] > ugb
+    let here = floor(shifted[index]/360)
+    let next = floor(shifted[index + 1]/360)
+    if here <> next
+      let edge = 360*here
+      if next > here
+        let edge = 360*next
+      end
+      let fraction = (edge - shifted[index])/(shifted[index + 1] - shifted[index])
+      let margin = -(magnitude[index] + fraction*(magnitude[index + 1] - magnitude[index]))
+      if phase_crossings = 0
+        let gm_db = margin
+      end
+      if margin < gm_db
+        let gm_db = margin
+      end
+      let phase_crossings = phase_crossings + 1
+    end
+  end
+  let index = index + 1
+end
+print phase_crossings
+if phase_crossings > 0
+  print gm_db
+else
+  echo "gain margin: no phase crossing of -180 degrees up to 10 GHz"
+end
 .endc
 .end

@@ -1,8 +1,8 @@
-* openloop.sp    Open-loop DC gain at mid-supply
+* openloop.sp    Open-loop DC gain at an input level
 * ---------------------------------------------------------------------------
 
 .include ../spice/davit_rail.spice
-.param vdd=3.3
+.param vdd=3.3 level=0.5
 
 * ---------------------------------------------------------------------------
 * Supply, reference and trim at mid-code
@@ -12,11 +12,11 @@ IBIAS  vdd   ibias 10u
 xdut   vdd 0 inp inn out ibias vdd 0 0 0 0 0 davit_rail
 
 * ---------------------------------------------------------------------------
-* Input at mid-supply, loop closed at DC only
+* Input level, loop closed at DC only
 * ---------------------------------------------------------------------------
-VIN    src   0     {vdd/2}
+VIN    src   0     {0.2 + level*(vdd - 0.4)}
 RSRC   src   inp   1k
-* The inductor holds OUT at mid-supply for the operating point and opens the loop above 1 Hz.
+* The inductor holds OUT at the input level for the operating point and opens the loop above 1 Hz.
 LFB    out   inn   1e6
 CAC    inn   vac   1
 VAC    vac   0     dc 0 ac 1

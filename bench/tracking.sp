@@ -29,6 +29,9 @@ CLOAD  out   0     5p
 .save @n.xdut.xsumming.xmd2.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmd2.nsg13_hv_nmos[vdss]
 .save @n.xdut.xsumming.xmm1.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmm1.nsg13_hv_nmos[vdss]
 .save @n.xdut.xsumming.xmm2.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmm2.nsg13_hv_nmos[vdss]
+.save @n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids] @n.xdut.xoutput.xmno.nsg13_hv_nmos[ids]
+.save @n.xdut.xoutput.xmfp.nsg13_hv_pmos[ids] @n.xdut.xoutput.xmfn.nsg13_hv_nmos[ids]
+.save @n.xdut.xsumming.xmfp.nsg13_hv_pmos[ids] @n.xdut.xsumming.xmfn.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -75,5 +78,27 @@ if room < margin
 end
 let headroom_mv = 1000*margin
 print tracking_mv headroom_mv
+
+* Class-AB currents with the load
+let source = abs(@n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids])
+let sink = abs(@n.xdut.xoutput.xmno.nsg13_hv_nmos[ids])
+let smaller = (source + sink - abs(source - sink))/2
+let iout_low_ua = 1e6*vecmin(smaller)
+let float_p_min_ua = 1e6*vecmin(abs(@n.xdut.xoutput.xmfp.nsg13_hv_pmos[ids]))
+let float_n_min_ua = 1e6*vecmin(abs(@n.xdut.xoutput.xmfn.nsg13_hv_nmos[ids]))
+let replica_p_min_ua = 1e6*vecmin(abs(@n.xdut.xsumming.xmfp.nsg13_hv_pmos[ids]))
+let replica_n_min_ua = 1e6*vecmin(abs(@n.xdut.xsumming.xmfn.nsg13_hv_nmos[ids]))
+print iout_low_ua float_p_min_ua float_n_min_ua replica_p_min_ua replica_n_min_ua
+
+* Output quiescent current without the load
+* With no load current the output PMOS carries the NMOS's current too.
+alter rload 1e12
+let sweep_end = v(vdd)[0] - 0.2
+dc vin 0.2 $&sweep_end 0.02
+let quiet = abs(@n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids])
+let iq_out_min_ua = 1e6*vecmin(quiet)
+let iq_out_max_ua = 1e6*vecmax(quiet)
+let iq_out_ratio = iq_out_max_ua/iq_out_min_ua
+print iq_out_min_ua iq_out_max_ua iq_out_ratio
 .endc
 .end

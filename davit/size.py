@@ -13,7 +13,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import anneal, benches, corners, history, ngspice, refine, sizes
+import numpy as np
+
+from . import anneal, benches, corners, history, limits, ngspice, refine, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "size"
@@ -32,60 +34,83 @@ log = logging.getLogger("davit.sizing")
 # ---------------------------------------------------------------------------
 
 # Lower bounds are the matching floors: NMOS pair WL 400 um2 (20 fingers of
-# 10 um at L 2 um), PMOS pair WL 240 um2 (12 fingers at L 2 um), lower mirror
-# 24 fingers at L 4 um, degeneration 12 um wide and 24 um long or more, tails
-# of 80 uA or more. Tails and upper sources are multiples of the 10 uA bias
-# diodes.
+# 10 um at L 2 um), PMOS pair WL 240 um2 (24 fingers of 10 um at L 1 um),
+# lower mirror 32 fingers at L 4 um, degeneration 12 um wide, tails of 80 uA
+# or more. Tails and upper sources are multiples of the 10 uA bias diodes.
+# Resistor lengths and the Miller side are relaxed for the refinement; finger
+# counts and current ratios stay whole.
 SPACE = anneal.Space([
-    anneal.Variable.grid("n_pair_fingers",      20,   28,   1),
-    anneal.Variable.grid("p_pair_fingers",      12,   20,   1),
-    anneal.Variable.grid("tail_ratio",          8,    10,   1),
-    anneal.Variable.grid("upper_ratio",         12,   16,   1),
-    anneal.Variable.grid("mirror_fingers",      24,   36,   1),
-    anneal.Variable.grid("degeneration_um",     24,   48,   4),
-    anneal.Variable.choice("p_cascode_um",      (0.5, 1.0, 1.5)),
-    anneal.Variable.choice("n_cascode_um",      (0.5, 1.0, 1.5)),
-    anneal.Variable.grid("output_p_fingers",    10,   20,   1),
-    anneal.Variable.grid("output_n_fingers",    4,    10,   1),
-    anneal.Variable.grid("miller_um",           30.0, 50.0, 0.5),
-    anneal.Variable.grid("zero_um",             2,    40,   2),
-    anneal.Variable.grid("float_p_fingers",     3,    8,    1),
+    anneal.Variable.grid("n_pair_fingers",        20,   28,   1),
+    anneal.Variable.grid("p_pair_fingers",        24,   40,   1),
+    anneal.Variable.grid("tail_ratio",            8,    10,   1),
+    anneal.Variable.grid("upper_ratio",           12,   16,   1),
+    anneal.Variable.grid("upper_degeneration_um", 8,    32,   1, relax=True),
+    anneal.Variable.grid("mirror_fingers",        32,   60,   1),
+    anneal.Variable.grid("degeneration_um",       16,   40,   1, relax=True),
+    anneal.Variable.grid("p_cascode_fingers",     8,    16,   1),
+    anneal.Variable.grid("output_p_fingers",      10,   20,   1),
+    anneal.Variable.grid("output_n_fingers",      4,    10,   1),
+    anneal.Variable.grid("miller_um",             44.0, 64.0, 0.5, relax=True),
+    anneal.Variable.grid("zero_um",               2,    40,   1, relax=True),
+    anneal.Variable.grid("float_p_fingers",       4,    10,   1),
 ])
 
 START = {
-    "n_pair_fingers": 20, "p_pair_fingers": 14, "tail_ratio": 8, "upper_ratio": 13, "mirror_fingers": 30,
-    "degeneration_um": 36, "p_cascode_um": 1.0, "n_cascode_um": 0.5, "output_p_fingers": 10,
-    "output_n_fingers": 4, "miller_um": 48.0, "zero_um": 34, "float_p_fingers": 8,
+    "n_pair_fingers": 20, "p_pair_fingers": 32, "tail_ratio": 8, "upper_ratio": 12, "upper_degeneration_um": 19,
+    "mirror_fingers": 48, "degeneration_um": 24, "p_cascode_fingers": 12, "output_p_fingers": 12,
+    "output_n_fingers": 6, "miller_um": 53.0, "zero_um": 40, "float_p_fingers": 8,
 }
+
+# Reference stacks carry 10 uA against 16 times that in the output devices and
+# 40 uA in each floating device.
+QUIESCENT_RATIO = 16
+FLOAT_RATIO = 4
+
+# The wide-swing diodes run at 10 uA against about 120 uA in the cascodes, with
+# a further quarter of the width, so that their extra overdrive holds the
+# device below each cascode about 50 mV out of triode.
+P_CASCODE_DIODE = 1 / 120
+RESISTOR_WIDTH = 12
+BIAS_RESISTOR_WIDTH = 2
 
 
 def devices(point):
-    """{cell: {device: {attribute: value}}} for one point of the space."""
+    """{cell: {device: {attribute: value}}} for one point of the space, relaxed values included."""
     def fingers(name, width, length):
-        count = int(point[name])
+        count = int(round(point[name]))
         return {"w": width * count * UM, "l": length * UM, "ng": count}
 
+    ratio = int(round(point["upper_ratio"]))
     n_pair = fingers("n_pair_fingers", 10, 2)
-    p_pair = fingers("p_pair_fingers", 10, 2)
-    upper = fingers("upper_ratio", 20, 4)
+    p_pair = fingers("p_pair_fingers", 10, 1)
+    upper = {"w": 2 * ratio * 20 * UM, "l": 4 * UM, "ng": 2 * ratio}
+    upper_resistor = {"w": RESISTOR_WIDTH * UM, "l": point["upper_degeneration_um"] * UM}
     mirror = fingers("mirror_fingers", 10, 4)
-    degeneration = {"w": 12 * UM, "l": point["degeneration_um"] * UM}
-    p_cascode = {"l": point["p_cascode_um"] * UM}
-    n_cascode = {"l": point["n_cascode_um"] * UM}
+    degeneration = {"w": RESISTOR_WIDTH * UM, "l": point["degeneration_um"] * UM}
+    p_cascode = fingers("p_cascode_fingers", 10, 0.5)
+    output_p = fingers("output_p_fingers", 10, 0.45)
+    output_n = fingers("output_n_fingers", 10, 0.45)
+    float_p = fingers("float_p_fingers", 5, 0.5)
     miller = {"w": point["miller_um"] * UM, "l": point["miller_um"] * UM}
     zero = {"l": point["zero_um"] * UM}
-    float_p = fingers("float_p_fingers", 5, 0.5)
-    float_n = {"w": 27 * UM, "l": 0.5 * UM, "ng": 3}
+
+    # Bias copies: the same drop across ratio-scaled resistors, the same current density in the diodes
+    scale = ratio * BIAS_RESISTOR_WIDTH / RESISTOR_WIDTH
     return {
         "davit_input":   {"MN1": n_pair, "MN2": n_pair, "MP1": p_pair, "MP2": p_pair,
                           "MNT": fingers("tail_ratio", 10, 2), "MPT": fingers("tail_ratio", 20, 4)},
-        "davit_summing": {"MS1": upper, "MS2": upper, "MM1": mirror, "MM2": mirror,
-                          "R1": degeneration, "R2": degeneration,
-                          "MC1": p_cascode, "MC2": p_cascode, "MD1": n_cascode, "MD2": n_cascode,
-                          "MFP": float_p, "MFN": float_n},
-        "davit_output":  {"MPO": fingers("output_p_fingers", 10, 0.45), "MNO": fingers("output_n_fingers", 10, 0.45),
-                          "C1": miller, "C2": miller, "RZ1": zero, "RZ2": zero,
-                          "MFP": float_p, "MFN": float_n},
+        "davit_summing": {"MS1": upper, "MS2": upper, "RS1": upper_resistor, "RS2": upper_resistor,
+                          "MM1": mirror, "MM2": mirror, "R1": degeneration, "R2": degeneration,
+                          "MC1": p_cascode, "MC2": p_cascode, "MFP": float_p},
+        "davit_output":  {"MPO": output_p, "MNO": output_n, "MFP": float_p,
+                          "MPR1": {"w": output_p["w"] / QUIESCENT_RATIO},
+                          "MNR1": {"w": output_n["w"] / QUIESCENT_RATIO},
+                          "MPR2": {"w": float_p["w"] / FLOAT_RATIO},
+                          "C1": miller, "C2": miller, "RZ1": zero, "RZ2": zero},
+        "davit_bias":    {"RSB": {"l": point["upper_degeneration_um"] * scale * UM},
+                          "RCB": {"l": point["upper_degeneration_um"] * scale * UM},
+                          "RNB": {"l": point["degeneration_um"] * scale * UM},
+                          "MPC": {"w": p_cascode["w"] * P_CASCODE_DIODE}},
     }
 
 
@@ -97,11 +122,20 @@ COST_BENCHES = (("openloop", {}), ("loop", {"level": 0.5}), ("psrr", {}), ("trac
                 ("settling", {"level": 0.5}), ("quiescent", {}))
 
 # Design targets and the specification's limits, per corner
-TARGETS = {"gain_db": 90, "pm_deg": 62, "psrr_db": 42, "settling_ns": 220, "iq_ma": 0.75,
+TARGETS = {"gain_db": 90, "pm_deg": 62, "gm_db": 13, "psrr_db": 42, "settling_ns": 220, "iq_ma": 0.75,
            "headroom_mv": 50, "tracking_mv": 1.5}
-LIMITS = {"gain_db": 80, "pm_deg": 55, "psrr_db": 36, "settling_ns": 300, "iq_ma": 0.9, "tracking_mv": 2}
+LIMITS = {"gain_db":     limits.limit("dc_gain"),
+          "pm_deg":      limits.limit("phase_margin"),
+          "psrr_db":     max(limits.limit("psrr_vdd"), limits.limit("psrr_gnd")),
+          "settling_ns": limits.limit("settling"),
+          "iq_ma":       limits.limit("quiescent_current"),
+          "tracking_mv": limits.limit("tracking_error"),
+          "gm_db":       limits.limit("gain_margin"),
+          "headroom_mv": limits.limit("summing_headroom")}
 MISSED = 10.0
-MISMATCH_SEEDS = (101, 102, 103, 104, 105, 106)
+# Tracking over mismatch at the hot corners, three samples each, kept apart from the acceptance seeds
+MISMATCH_JOBS = (("ff_3v6_85", 101), ("ff_3v6_85", 102), ("ff_3v6_85", 103),
+                 ("ss_3v0_85", 104), ("ss_3v0_85", 105), ("ss_3v0_85", 106))
 DAC_FULL_SCALE_UA = 3
 
 
@@ -120,11 +154,29 @@ def corner_cost(figures):
     cost += 10 * max(0.0, figures["iq_ma"] - TARGETS["iq_ma"])
     cost += 0.02 * max(0.0, TARGETS["headroom_mv"] - figures["headroom_mv"])
     cost += figures["tracking_mv"] + 2 * max(0.0, figures["tracking_mv"] - TARGETS["tracking_mv"])
+    cost += 1.0 * max(0.0, TARGETS["gm_db"] - figures["gm_db"])
     cost -= 0.02 * figures["ugb_mhz"]
-    missed = [figures["gain_db"] < LIMITS["gain_db"], figures["pm_deg"] < LIMITS["pm_deg"],
-              psrr < LIMITS["psrr_db"], figures["settling_ns"] > LIMITS["settling_ns"],
-              figures["iq_ma"] > LIMITS["iq_ma"], figures["tracking_mv"] > LIMITS["tracking_mv"]]
-    return cost + MISSED * sum(missed)
+    return cost + MISSED * sum(value < 0 for value in corner_margins(figures))
+
+
+def corner_margins(figures):
+    """Distance of one corner's figures from each limit, as a share of the limit; negative is a miss."""
+    psrr = min(figures["psrr_vdd_db"], figures["psrr_gnd_db"])
+    return [(figures["gain_db"] - LIMITS["gain_db"]) / LIMITS["gain_db"],
+            (figures["pm_deg"] - LIMITS["pm_deg"]) / LIMITS["pm_deg"],
+            (figures["gm_db"] - LIMITS["gm_db"]) / LIMITS["gm_db"],
+            (psrr - LIMITS["psrr_db"]) / LIMITS["psrr_db"],
+            (LIMITS["settling_ns"] - figures["settling_ns"]) / LIMITS["settling_ns"],
+            (LIMITS["iq_ma"] - figures["iq_ma"]) / LIMITS["iq_ma"],
+            (LIMITS["tracking_mv"] - figures["tracking_mv"]) / LIMITS["tracking_mv"],
+            (figures["headroom_mv"] - LIMITS["headroom_mv"]) / 100]
+
+
+def margins(figures):
+    """Every corner's margins and the mismatch term's, the refinement's inequality constraints."""
+    found = [value for corner in COST_CORNERS for value in corner_margins(figures[corner])]
+    found.append((LIMITS["tracking_mv"] - figures["mismatch"]["mismatch_worst_mv"]) / LIMITS["tracking_mv"])
+    return found
 
 
 def measure(job):
@@ -132,15 +184,15 @@ def measure(job):
     folder, point, corner_name = job
     top = benches.circuit(folder, devices(point))
     if corner_name == "mismatch":
-        # Tracking over six samples kept apart from the acceptance seeds, as a matching term
-        typical = corners.corner("tt_3v3_27")
-        errors = [benches.run("tracking", top, typical, folder, seed=seed)["tracking_mv"] for seed in MISMATCH_SEEDS]
-        return {"mismatch_mv": math.sqrt(sum(error * error for error in errors) / len(errors))}
+        errors = [benches.run("tracking", top, corners.corner(name), folder, seed=seed)["tracking_mv"]
+                  for name, seed in MISMATCH_JOBS]
+        return {"mismatch_mv": math.sqrt(sum(error * error for error in errors) / len(errors)),
+                "mismatch_worst_mv": max(errors)}
     corner = corners.corner(corner_name)
     figures = {}
     for name, params in COST_BENCHES:
         figures.update(benches.run(name, top, corner, folder, params=params))
-    wanted = ("gain_db", "pm_deg", "ugb_mhz", "psrr_vdd_db", "psrr_gnd_db", "settling_ns", "overshoot_pct",
+    wanted = ("gain_db", "pm_deg", "gm_db", "ugb_mhz", "psrr_vdd_db", "psrr_gnd_db", "settling_ns", "overshoot_pct",
               "tracking_mv", "headroom_mv", "iq_ma")
     return {key: figures[key] for key in wanted}
 
@@ -170,7 +222,7 @@ class Evaluator:
             figures = dict(zip((*COST_CORNERS, "mismatch"), share))
             cost = sum(corner_cost(figures[corner]) for corner in COST_CORNERS)
             cost += 6 * figures["mismatch"]["mismatch_mv"] + 2 * dr9_short(point)
-            results.append(anneal.Result(cost, figures))
+            results.append(anneal.Result(cost, figures, met=min(margins(figures)) >= 0))
         for job in jobs:
             shutil.rmtree(job[0].parent, ignore_errors=True)
         return results
@@ -205,8 +257,17 @@ def acceptance_jobs(point):
     plain += [("settling", {"level": level}) for level in (0, 0.5, 1)]
     jobs = [(corner, name, params, None) for corner in corners.corners() for name, params in plain]
     jobs.append(("tt_3v3_27", "quiescent", {}, None))
-    jobs += [("tt_3v3_27", "tracking", {}, seed) for seed in SEEDS]
+    jobs += [(corner, "tracking", {}, seed) for corner in SEEDED_CORNERS for seed in SEEDS]
     return [(folder / f"job{number:03d}", point, *job) for number, job in enumerate(jobs)]
+
+
+# Rows held by each acceptance bench, and by a seeded tracking run
+ACCEPT_ROWS = {"openloop": ("dc_gain",), "psrr": ("psrr_vdd", "psrr_gnd"),
+               "tracking": ("tracking_error", "summing_headroom"), "function": ("buffer_function",),
+               "loop": ("phase_margin", "gain_margin"), "settling": ("settling",), "quiescent": ("quiescent_current",)}
+SEEDED_ROWS = {"tt_3v3_27": ("tracking_error_mismatch",), "ff_3v6_85": ("tracking_error_mismatch_corners",),
+               "ss_3v0_85": ("tracking_error_mismatch_corners",)}
+SEEDED_CORNERS = tuple(SEEDED_ROWS)
 
 
 def check(point, pool):
@@ -216,22 +277,14 @@ def check(point, pool):
     verdicts, worst = {}, {}
     for job, values in zip(jobs, outcomes):
         corner, name, seed = job[2], job[3], job[5]
-        key = f"seed{seed}" if seed else corner
-        held = "error" not in values and {
-            "openloop": lambda: values["gain_db"] >= 80,
-            "psrr": lambda: min(values["psrr_vdd_db"], values["psrr_gnd_db"]) >= 36,
-            "tracking": lambda: values["tracking_mv"] <= 2,
-            "function": lambda: values["error_mv"] <= 3.4,
-            "loop": lambda: values["pm_deg"] >= 55,
-            "settling": lambda: values["settling_ns"] <= 300,
-            "quiescent": lambda: values["iq_ma"] <= 0.9,
-        }[name]()
+        key = f"{corner} seed{seed}" if seed else corner
+        rows = [limits.row(row) for row in (SEEDED_ROWS[corner] if seed else ACCEPT_ROWS[name])]
+        held = "error" not in values and all(row.holds(values[row.measure]) for row in rows)
         verdicts[key] = verdicts.get(key, True) and bool(held)
-        for figure in ("gain_db", "psrr_vdd_db", "psrr_gnd_db", "tracking_mv", "error_mv", "pm_deg", "settling_ns", "iq_ma"):
-            if figure in values:
-                label = f"{figure}@{'mismatch' if seed else corner}"
-                low = figure in ("gain_db", "psrr_vdd_db", "psrr_gnd_db", "pm_deg")
-                worst[label] = min(worst.get(label, math.inf), values[figure]) if low else max(worst.get(label, -math.inf), values[figure])
+        for row in rows:
+            if row.measure in values:
+                label = f"{row.measure}@{corner}{' mismatch' if seed else ''}"
+                worst[label] = row.worst([worst[label], values[row.measure]]) if label in worst else values[row.measure]
     shutil.rmtree(WORK / "accept", ignore_errors=True)
     return verdicts, worst
 
@@ -273,7 +326,8 @@ def main(argv=None):
              time.perf_counter() - began)
 
     began = time.perf_counter()
-    polished = refine.refine(SPACE, evaluate, found.best_point, max_iterations=args.iterations, history=record)
+    polished = refine.refine(SPACE, evaluate, found.best_point, max_iterations=args.iterations, history=record,
+                             constraints=lambda figures: np.array(margins(figures)))
     log.info("refine cost %.3f after %d iterations, %.0f s", polished.cost, polished.iterations,
              time.perf_counter() - began)
 

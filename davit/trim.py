@@ -54,6 +54,7 @@ class Result:
     out_of_range: bool
     linearity: Linearity
     table: dict
+    far_from_zero: bool = False
     drift_uv_per_c: float = None
     tracking_mv: float = None
 
@@ -64,6 +65,10 @@ class Result:
             side = "low" if self.code == LAST_CODE else "high"
             found.insert(0, f"offset out of trim range: OUT still {side} at code {self.code} "
                             f"({self.trimmed_mv:+.4f} mV)")
+        if self.far_from_zero:
+            steps = ", ".join(f"{step:+.4f}" for step in steps_beside(self.table, self.code))
+            found.insert(0, f"kept code {self.code} leaves {self.trimmed_mv:+.4f} mV, more than the larger "
+                            f"step beside it ({steps} mV), so the search did not end next to zero")
         return found
 
 
@@ -96,8 +101,12 @@ def search(measure, table=None):
     return code
 
 
-def neighbours(code):
-    return [near for near in (code - 1, code, code + 1) if 0 <= near <= LAST_CODE]
+def neighbours(code, reach=1):
+    return [near for near in range(code - reach, code + reach + 1) if 0 <= near <= LAST_CODE]
+
+
+def steps_beside(table, code):
+    return [table[code] - table[code - 1], table[code + 1] - table[code]]
 
 
 def verify(table):
@@ -125,19 +134,24 @@ def trim(measure):
     """Search, pick the best of the code and its neighbours, and verify the DAC."""
     table = {}
     found = search(measure, table)
+
+    # Two codes either side of the end, so that every candidate has both neighbours
     checks = set(WEIGHT_CODES) | set(STEP_CODES) | {code - 1 for code in STEP_CODES}
-    read(measure, checks | set(neighbours(found)), table)
+    read(measure, checks | set(neighbours(found, reach=2)), table)
 
     code = min(neighbours(found), key=lambda near: abs(table[near]))
     offset = table[code]
 
     # An end code counts as out of range only when zero lies more than half a step beyond it.
-    out_of_range = False
+    out_of_range = far_from_zero = False
     if code == LAST_CODE:
         out_of_range = offset < 0 and -offset > (table[code] - table[code - 1]) / 2
     elif code == 0:
         out_of_range = offset > 0 and offset > (table[code + 1] - table[code]) / 2
-    return Result(code, table[MID_CODE], offset, out_of_range, verify(table), table)
+    else:
+        # A monotonic DAC leaves at most the larger step beside the kept code.
+        far_from_zero = abs(offset) > max(steps_beside(table, code))
+    return Result(code, table[MID_CODE], offset, out_of_range, verify(table), table, far_from_zero)
 
 
 def drift(offsets):

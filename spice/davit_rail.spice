@@ -13,9 +13,9 @@
 * ---------------------------------------------------------------------------
 * Blocks
 * ---------------------------------------------------------------------------
-xbias    VDD VSS IBIAS VBP VCP VCN VBN VBT                        davit_bias
-xinput   VDD VSS INP INN VBN VBP FT1 FT2 FB1 FB2                  davit_input
-xsumming VDD VSS FT1 FT2 FB1 FB2 GP GN VBP VCP VCN VBN VABP VABN  davit_summing
+xbias    VDD VSS IBIAS VBP VCP VCN VBN VBT VBS VTP VTN            davit_bias
+xinput   VDD VSS INP INN VTN VTP FT1 FT2 FB1 FB2                  davit_input
+xsumming VDD VSS FT1 FT2 FB1 FB2 GP GN VBS VCP VCN VBN VABP VABN  davit_summing
 xoutput  VDD VSS GP GN FT2 FB2 OUT VBP VBN VABP VABN              davit_output
 xtrim    VDD VSS T0 T1 T2 T3 T4 T5 VBT FT1 FT2                    davit_trim
 
@@ -24,6 +24,9 @@ xtrim    VDD VSS T0 T1 T2 T3 T4 T5 VBT FT1 FT2                    davit_trim
 * ---------------------------------------------------------------------------
 * Bias lines run the height of the core, about 150 um of Metal2 each.
 xwvbp   VBP  VSS  cparasitic C=25f
+xwvbs   VBS  VSS  cparasitic C=15f
+xwvtp   VTP  VSS  cparasitic C=25f
+xwvtn   VTN  VSS  cparasitic C=25f
 xwvbn   VBN  VSS  cparasitic C=25f
 xwvcp   VCP  VSS  cparasitic C=15f
 xwvcn   VCN  VSS  cparasitic C=15f

@@ -36,49 +36,97 @@ def bench(name, top, folder, **params):
 
 
 # ---------------------------------------------------------------------------
+# Open-loop gain
+# ---------------------------------------------------------------------------
+
+# The stand-in's gain moves by 10 dB for each volt of input level, so a bench
+# that left its input at mid-supply would read 90 dB at every level.
+@pytest.mark.parametrize("level, slope", [(None, 10), (0, 10), (1, 10), (0, -10), (1, -10)])
+def test_openloop_gain_at_level(tmp_path, level, slope):
+    params = {"open_gain_db": 90, "open_slope_db": slope}
+    if level is not None:
+        params["level"] = level
+    input_level = 0.2 + (0.5 if level is None else level) * SPAN
+    figures = bench("openloop", "openloop", tmp_path, **params)
+    assert figures["gain_db"] == pytest.approx(90 + slope * (input_level - VDD / 2), abs=0.01)
+
+
+# ---------------------------------------------------------------------------
 # Loop gain and phase margin
 # ---------------------------------------------------------------------------
 
-def loop_gain(frequency, dc_gain, pole1, pole2=None, lead_zero=None, lead_pole=None):
+def loop_gain(frequency, dc_gain, pole1, pole2=None, pole3=None, lead_zero=None, lead_pole=None,
+              allpass=(), ring_freq=None, ring_damping=None):
     """Magnitude of the return ratio of the loop stand-ins, and its phase in degrees unwrapped from DC."""
     s = 2j * math.pi * frequency
     gain = dc_gain / (1 + s / (2 * math.pi * pole1))
     phase = -math.atan(frequency / pole1)
-    if pole2:
-        gain /= 1 + s / (2 * math.pi * pole2)
-        phase -= math.atan(frequency / pole2)
+    for pole in filter(None, (pole2, pole3)):
+        gain /= 1 + s / (2 * math.pi * pole)
+        phase -= math.atan(frequency / pole)
     if lead_zero:
         gain *= ((1 + s / (2 * math.pi * lead_zero)) / (1 + s / (2 * math.pi * lead_pole))) ** 2
         phase += 2 * (math.atan(frequency / lead_zero) - math.atan(frequency / lead_pole))
+    for corner in allpass:
+        gain *= (1 - s / (2 * math.pi * corner)) / (1 + s / (2 * math.pi * corner))
+        phase -= 2 * math.atan(frequency / corner)
+    if ring_freq:
+        ratio = frequency / ring_freq
+        gain /= complex(1 - ratio ** 2, 2 * ring_damping * ratio)
+        phase -= math.atan2(2 * ring_damping * ratio, 1 - ratio ** 2)
     load = 1 / (1 / RINN + s * CLOAD)
     gain *= load / (ROUT + load)
     phase -= math.atan(2 * math.pi * frequency * CLOAD * ROUT * RINN / (ROUT + RINN))
-    assert math.isclose(cmath.phase(gain), math.remainder(phase, 2 * math.pi), abs_tol=1e-9)
+    assert cmath.isclose(gain / abs(gain), cmath.exp(1j * phase), abs_tol=1e-9)
     return abs(gain), math.degrees(phase)
 
 
+def bisect(low, high, inside):
+    """The edge between low, where inside holds, and high, where it does not."""
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if inside(middle) else (low, middle)
+    return low
+
+
+GRID = [10 ** (step / 2000) for step in range(10 * 2000 + 1)]
+
+
 def falling_crossings(**values):
-    """Frequencies from 1 Hz to 1 GHz where the loop gain falls through 0 dB."""
-    grid = [10 ** (step / 2000) for step in range(9 * 2000 + 1)]
-    above = [loop_gain(frequency, **values)[0] > 1 for frequency in grid]
-    found = []
-    for index in range(len(grid) - 1):
-        if above[index] and not above[index + 1]:
-            low, high = grid[index], grid[index + 1]
-            for _ in range(60):
-                middle = math.sqrt(low * high)
-                low, high = (middle, high) if loop_gain(middle, **values)[0] > 1 else (low, middle)
-            found.append(low)
-    return found
+    """Frequencies from 1 Hz to 10 GHz where the loop gain falls through 0 dB."""
+    above = [loop_gain(frequency, **values)[0] > 1 for frequency in GRID]
+    return [bisect(GRID[index], GRID[index + 1], lambda frequency: loop_gain(frequency, **values)[0] > 1)
+            for index in range(len(GRID) - 1) if above[index] and not above[index + 1]]
+
+
+def gain_margins(**values):
+    """-|T| in dB where the phase crosses -180 degrees (mod 360) above the last 0 dB crossing."""
+    unity = falling_crossings(**values)[-1]
+
+    def turn(frequency):
+        return math.floor((loop_gain(frequency, **values)[1] + 180) / 360)
+
+    margins = []
+    for low, high in zip(GRID, GRID[1:]):
+        if low > unity and turn(low) != turn(high):
+            start = turn(low)
+            edge = bisect(low, high, lambda frequency: turn(frequency) == start)
+            margins.append(-20 * math.log10(loop_gain(edge, **values)[0]))
+    return margins
 
 
 TWO_POLE = {"dc_gain": 1e4, "pole1": 1e3, "pole2": 15e6}
 LEAD = {"dc_gain": 1e4, "pole1": 1e3, "lead_zero": 20e6, "lead_pole": 300e6}
+THREE_POLE = {"dc_gain": 1e4, "pole1": 1e3, "pole2": 20e6, "pole3": 60e6}
+RESONANCE = {"dc_gain": 2e4, "pole1": 1e3, "allpass": (60e6, 150e6, 150e6), "ring_freq": 200e6}
 
 
 def loop_params(values):
-    names = {"dc_gain": "loop_dc_gain", "pole1": "loop_pole1", "pole2": "loop_pole2"}
-    return {names.get(key, key): value for key, value in values.items()}
+    names = {"dc_gain": "loop_dc_gain", "pole1": "loop_pole1", "pole2": "loop_pole2", "pole3": "loop_pole3"}
+    params = {names.get(key, key): value for key, value in values.items() if key != "allpass"}
+    for number, corner in enumerate(values.get("allpass", ()), 1):
+        params[f"allpass{number}"] = corner
+    return params
 
 
 def test_loop_two_pole(tmp_path):
@@ -102,6 +150,37 @@ def test_loop_reads_last_crossing(tmp_path):
     figures = bench("loop", "loop_lead", tmp_path, **loop_params(LEAD))
     assert figures["pm_deg"] == pytest.approx(margins[1], abs=1.0)
     assert figures["ugb_mhz"] == pytest.approx(last / 1e6, rel=0.02)
+
+
+def test_gain_margin_three_pole(tmp_path):
+    margins = gain_margins(**THREE_POLE)
+    assert len(margins) == 1 and 10 < margins[0] < 30
+
+    figures = bench("loop", "loop_three_pole", tmp_path, **loop_params(THREE_POLE))
+    assert figures["phase_crossings"] == 1
+    assert figures["gm_db"] == pytest.approx(margins[0], abs=0.2)
+
+
+# The all-pass sections take the phase through -180 degrees near 26 MHz, and the
+# resonance through -540 degrees near 200 MHz. Light damping makes the resonance's
+# crossing the worse by 6 dB, heavy damping the better by 7 dB.
+@pytest.mark.parametrize("damping, worst", [(0.03, 1), (0.15, 0)])
+def test_gain_margin_worst_crossing(tmp_path, damping, worst):
+    values = {**RESONANCE, "ring_damping": damping}
+    margins = gain_margins(**values)
+    assert len(margins) == 2 and abs(margins[0] - margins[1]) > 5
+    assert min(margins) == margins[worst]
+
+    figures = bench("loop", "loop_resonance", tmp_path, **loop_params(values))
+    assert figures["phase_crossings"] == 2
+    assert figures["gm_db"] == pytest.approx(margins[worst], abs=0.3)
+
+
+def test_gain_margin_not_printed_without_crossing(tmp_path):
+    # A single pole never reaches -180 degrees, so no margin may be printed.
+    figures = bench("loop", "loop", tmp_path, **loop_params({**TWO_POLE, "pole2": 1e15}))
+    assert figures["phase_crossings"] == 0
+    assert "gm_db" not in figures
 
 
 # ---------------------------------------------------------------------------
@@ -170,6 +249,31 @@ def test_settling_second_order(tmp_path, damping):
 
     # The 1 ns time step of the bench reads the peak about 0.1 point high.
     assert figures["overshoot_pct"] == pytest.approx(overshoot, abs=0.2)
+
+
+def ringing_overshoot(frequency, damping):
+    """Peak of the second-order response to a linear edge, in percent of the step."""
+    period = 1 / (frequency * math.sqrt(1 - damping ** 2))
+    times = [EDGE + period * step / 4000 for step in range(4001)]
+    return -100 * min(ringing_error(time, frequency, damping) for time in times)
+
+
+# The input stage slews the 1 V steps, while the 10 mV step is small enough to
+# stay linear, so its overshoot is that of the two-pole loop alone. A step that
+# started from the low level, as once it did, reads less than half of it.
+@pytest.mark.parametrize("pole2, slew_rate", [(10e6, 5), (5e6, 3)])
+def test_small_step_overshoot_is_linear(tmp_path, pole2, slew_rate):
+    gbw = 10e6
+    frequency = math.sqrt(gbw * pole2)
+    damping = 0.5 * math.sqrt(pole2 / gbw)
+    overshoot = ringing_overshoot(frequency, damping)
+    assert overshoot == pytest.approx(100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2)), abs=0.3)
+
+    figures = bench("settling", "slew_limited", tmp_path, slew_gbw=gbw, slew_pole2=pole2, slew_rate=slew_rate)
+    assert figures["overshoot_pct"] == pytest.approx(overshoot, abs=0.2)
+    linear = 1e9 * ringing_settling(frequency, damping)
+    assert figures["up_ns"] > linear + 40
+    assert figures["down_ns"] > linear + 40
 
 
 # ---------------------------------------------------------------------------
@@ -247,6 +351,103 @@ def test_headroom_least_device(tmp_path, device):
 
 
 # ---------------------------------------------------------------------------
+# Class-AB currents over the tracking sweep
+# ---------------------------------------------------------------------------
+
+POINTS = [0.2 + 0.02 * step for step in range(round((VDD - 0.4) / 0.02) + 1)]
+TRACKING = {"track_offset": 5e-3, "track_slope": 2e-3, "track_bow": 3e-3}
+
+
+def swing(level):
+    return (level - VDD / 2) / (VDD / 2 - 0.2)
+
+
+def output_currents(level, iq_mid, iq_bow, cut_p, cut_n, loaded=True):
+    """Output PMOS and NMOS currents of the tracking stand-in at one input level."""
+    centred = level - VDD / 2
+    out = level + TRACKING["track_offset"] + TRACKING["track_slope"] * centred + TRACKING["track_bow"] * centred ** 2
+    load = (out - VDD / 2) / 10e3 if loaded else 0.0
+    quiet = iq_mid * (1 + iq_bow * swing(level) ** 2)
+    return quiet + max(load, 0) - cut_p * max(-load, 0), quiet + max(-load, 0) - cut_n * max(load, 0)
+
+
+# A positive bow puts the least quiescent current at mid-supply, a negative one
+# at the rails. The larger cut takes the output PMOS near 0.2 V or the NMOS near
+# VDD - 0.2 V down to the least current.
+@pytest.mark.parametrize("iq_bow, cut_p, cut_n", [(0.5, 0.3, 0.1), (-0.3, 0.1, 0.4)])
+def test_output_stage_currents(tmp_path, iq_bow, cut_p, cut_n):
+    shape = {"iq_mid": 150e-6, "iq_bow": iq_bow, "cut_p": cut_p, "cut_n": cut_n}
+    quiet = [output_currents(level, **shape, loaded=False)[0] for level in POINTS]
+    loaded = [min(output_currents(level, **shape)) for level in POINTS]
+    lowest = min(range(len(POINTS)), key=loaded.__getitem__)
+    assert (POINTS[lowest] < VDD / 2) == (cut_p > cut_n)
+
+    # Newton stops within a few reltol (1e-4) of each current.
+    figures = bench("tracking", "tracking", tmp_path, **TRACKING, **shape)
+    assert figures["iq_out_min_ua"] == pytest.approx(1e6 * min(quiet), rel=1e-3)
+    assert figures["iq_out_max_ua"] == pytest.approx(1e6 * max(quiet), rel=1e-3)
+    assert figures["iq_out_ratio"] == pytest.approx(max(quiet) / min(quiet), rel=1e-3)
+    assert figures["iout_low_ua"] == pytest.approx(1e6 * loaded[lowest], rel=1e-3)
+
+
+# Each device's current is linear in the input level, so its least value lies
+# at the rail that the sign of its slope picks.
+@pytest.mark.parametrize("sign", [1, -1])
+def test_floating_pair_least_currents(tmp_path, sign):
+    bases = {"float_p": 40e-6, "float_n": 45e-6, "replica_p": 35e-6, "replica_n": 30e-6}
+    slopes = {"float_p": 10e-6, "float_n": -12e-6, "replica_p": 6e-6, "replica_n": -8e-6}
+    params = {**bases, **{f"{name}_slope": sign * slope for name, slope in slopes.items()}}
+    figures = bench("tracking", "tracking", tmp_path, **params)
+    for name in bases:
+        least = min(bases[name] + sign * slopes[name] * swing(level) for level in POINTS)
+        assert least == pytest.approx(bases[name] - abs(slopes[name]))
+        assert figures[f"{name}_min_ua"] == pytest.approx(1e6 * least, rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+KELVIN = CORNER.temp + 273.15
+
+
+def rppd_resistance(folder, width, length):
+    """Resistance of one kit rppd at the test corner, from an operating point."""
+    lines = ["* rppd resistance", corners.header(CORNER).rstrip(),
+             "IR     0     a     1m", f"xr     a     0     0     rppd w={width} l={length} m=1 b=0",
+             ".control", "op", "let rppd_ohm = v(a)/1m", "print rppd_ohm", ".endc", ".end"]
+    return ngspice.run("\n".join(lines) + "\n", folder, "rppd")["rppd_ohm"]
+
+
+def filtered_power(resistance, corner):
+    """Integral from 1 Hz to 100 MHz of 4kTR through a single pole at corner."""
+    return 4 * BOLTZMANN * KELVIN * resistance * corner * (math.atan(100e6 / corner) - math.atan(1 / corner))
+
+
+# With no rppd gain the output noise is the series resistor's alone, close to
+# kT/C; with it, the two rppd add 4kTR each through the same filter.
+@pytest.mark.parametrize("noise_res, rppd_gain", [(10e3, 0), (10e3, 3), (2e3, 10)])
+def test_noise(tmp_path, noise_res, rppd_gain):
+    rppd = rppd_resistance(tmp_path / "r1", "2u", "10u") + rppd_resistance(tmp_path / "r2", "2u", "5u")
+    corner = 1 / (2 * math.pi * noise_res * CLOAD)
+    total = noise_res + rppd_gain ** 2 * rppd
+    if rppd_gain == 0:
+        assert filtered_power(total, corner) == pytest.approx(BOLTZMANN * KELVIN / CLOAD, rel=0.03)
+
+    figures = bench("noise", "noise", tmp_path / "bench", noise_res=noise_res, rppd_gain=rppd_gain)
+    assert figures["noise_in_nv"] == pytest.approx(1e9 * math.sqrt(4 * BOLTZMANN * KELVIN * total), rel=0.01)
+    assert figures["noise_out_uv"] == pytest.approx(1e6 * math.sqrt(filtered_power(total, corner)), rel=0.01)
+    assert figures["noise_rppd_uv"] == pytest.approx(
+        1e6 * math.sqrt(filtered_power(rppd_gain ** 2 * rppd, corner)), rel=0.01, abs=1e-3)
+
+
+def test_noise_without_rppd_raises(tmp_path):
+    with pytest.raises(SimulationError, match="xsumming.xr1"):
+        bench("noise", "quiescent", tmp_path)
+
+
+# ---------------------------------------------------------------------------
 # Quiescent current
 # ---------------------------------------------------------------------------
 
@@ -315,8 +516,10 @@ def test_startup_needs_output_at_input(tmp_path, offset, started):
 # ---------------------------------------------------------------------------
 
 def test_standin_missing_pin_raises(tmp_path):
-    with pytest.raises(SimulationError):
+    # ngspice drops the instance for its pin count, then finds nothing to simulate.
+    with pytest.raises(SimulationError, match="incomplete or empty netlist"):
         bench("quiescent", "short_pin", tmp_path)
+    assert 'Too many parameters for subcircuit type "davit_rail"' in (tmp_path / "quiescent.log").read_text()
 
 
 def test_settling_without_summing_nodes_raises(tmp_path):
@@ -326,11 +529,11 @@ def test_settling_without_summing_nodes_raises(tmp_path):
 
 def test_measure_outside_run_raises(tmp_path):
     deck = benches.deck("settling", standin("slew"), CORNER)
-    assert "tran 1n 4u" in deck
+    assert "tran 1n 5u" in deck
     with pytest.raises(SimulationError, match="final_small"):
-        ngspice.run(deck.replace("tran 1n 4u", "tran 1n 3u"), tmp_path, "settling")
+        ngspice.run(deck.replace("tran 1n 5u", "tran 1n 4.5u"), tmp_path, "settling")
 
 
 def test_missing_standin_raises(tmp_path):
-    with pytest.raises(SimulationError):
+    with pytest.raises(SimulationError, match="Could not find include file .*standin_absent.spice"):
         bench("loop", "absent", tmp_path)

@@ -17,8 +17,8 @@ XMN10 FT2 INP TN VSS sg13_hv_nmos w=100u l=4u ng=10 m=1
 .ends
 """
 
-AT_TARGET = {"gain_db": 90, "pm_deg": 62, "ugb_mhz": 10, "psrr_vdd_db": 42, "psrr_gnd_db": 42, "settling_ns": 200,
-             "iq_ma": 0.7, "headroom_mv": 50, "tracking_mv": 1.0}
+AT_TARGET = {"gain_db": 90, "pm_deg": 62, "gm_db": 13, "ugb_mhz": 10, "psrr_vdd_db": 42, "psrr_gnd_db": 42,
+             "settling_ns": 200, "iq_ma": 0.7, "headroom_mv": 50, "tracking_mv": 1.0}
 
 
 # ---------------------------------------------------------------------------
@@ -61,8 +61,33 @@ def test_grid_floors_hold_the_matching_areas():
     table = size.devices(lowest)
     n_pair, p_pair = table["davit_input"]["MN1"], table["davit_input"]["MP1"]
     assert n_pair["w"] * n_pair["l"] * 1e12 == pytest.approx(400)
-    assert p_pair["w"] * p_pair["l"] * 1e12 >= 170
+    assert p_pair["w"] * p_pair["l"] * 1e12 == pytest.approx(240)
     assert table["davit_summing"]["R1"]["w"] == pytest.approx(12e-6)
+    assert table["davit_summing"]["RS1"]["w"] == pytest.approx(12e-6)
+
+
+def test_bias_copies_follow_the_sizes():
+    point = dict(size.START, upper_ratio=14, upper_degeneration_um=20.5, degeneration_um=30, p_cascode_fingers=10,
+                 output_p_fingers=16, output_n_fingers=8, float_p_fingers=6)
+    table = size.devices(point)
+    bias, output = table["davit_bias"], table["davit_output"]
+
+    # Same drop: 14 times the current through 14 times the resistance at a sixth of the width
+    assert bias["RSB"]["l"] == pytest.approx(20.5e-6 * 14 * 2 / 12)
+    assert bias["RCB"]["l"] == pytest.approx(bias["RSB"]["l"])
+    assert bias["RNB"]["l"] == pytest.approx(30e-6 * 14 * 2 / 12)
+    assert bias["MPC"]["w"] == pytest.approx(100e-6 / 120)
+    assert table["davit_summing"]["MS1"]["ng"] == 28
+    assert output["MPR1"]["w"] == pytest.approx(160e-6 / 16)
+    assert output["MNR1"]["w"] == pytest.approx(80e-6 / 16)
+    assert output["MPR2"]["w"] == pytest.approx(30e-6 / 4)
+
+
+def test_relaxed_sizes_reach_the_devices():
+    table = size.devices(dict(size.START, miller_um=51.37, zero_um=12.5))
+    assert table["davit_output"]["C1"]["w"] == pytest.approx(51.37e-6)
+    assert table["davit_output"]["RZ2"]["l"] == pytest.approx(12.5e-6)
+    assert sizes.number(table["davit_output"]["C1"]["w"]) == "51.37u"
 
 
 def test_start_point_is_on_the_grid():
@@ -85,6 +110,9 @@ def test_cost_at_the_targets():
 @pytest.mark.parametrize("figure, value, extra", [
     ("pm_deg",       58,    4.0),
     ("pm_deg",       54,    8.0 + size.MISSED),
+    ("gm_db",        11,    2.0),
+    ("gm_db",        9,     4.0 + size.MISSED),
+    ("headroom_mv",  -5,    1.1 + size.MISSED),
     ("gain_db",      84,    3.0),
     ("psrr_gnd_db",  40,    1.0),
     ("psrr_vdd_db",  35,    3.5 + size.MISSED),

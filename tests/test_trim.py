@@ -4,11 +4,14 @@
 
 import csv
 import re
+import statistics
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from davit import ngspice, trim
+from davit import corners, ngspice, trim
 from davit.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -45,13 +48,6 @@ def table(name):
 # ---------------------------------------------------------------------------
 # Search on a linear DAC
 # ---------------------------------------------------------------------------
-
-def test_linear_dac_is_exact():
-    offset = dac(2.5)
-    assert offset(32) == pytest.approx(2.5)
-    assert offset(33) - offset(32) == pytest.approx(STEP)
-    assert offset(63) - offset(0) == pytest.approx(63 * STEP)
-
 
 @pytest.mark.parametrize("offset_mid, searched, kept, left", [
     (+2.5,  18, 19, +0.03),
@@ -98,7 +94,81 @@ def test_offset_beyond_range(offset_mid, code, left):
     assert result.code == code
     assert result.trimmed_mv == pytest.approx(left, abs=1e-9)
     assert result.out_of_range
+    assert not result.far_from_zero
     assert "out of trim range" in result.problems[0]
+    assert not any("next to zero" in problem for problem in result.problems)
+
+
+# ---------------------------------------------------------------------------
+# Residual of the kept code
+# ---------------------------------------------------------------------------
+
+def inverted_search(measure, table=None):
+    """Deliberate test bug: search() with its decision turned over."""
+    table = {} if table is None else table
+    code = 0
+    for bit in reversed(range(trim.BITS)):
+        trial = code | 1 << bit
+        trim.read(measure, [trial], table)
+        if table[trial] > 0:
+            code = trial
+    return code
+
+
+def ending_at(found):
+    def search(measure, table):
+        trim.read(measure, [found], table)
+        return found
+    return search
+
+
+def bent(offsets):
+    """A linear DAC about zero with some codes read as given."""
+    return lambda code: offsets.get(code, STEP * (code - 32))
+
+
+@pytest.mark.parametrize("offset_mid, kept, left", [
+    (+0.5, 62, +0.5 + 30 * STEP),
+    (-0.5,  1, -0.5 - 31 * STEP),
+])
+def test_search_far_from_zero_is_reported(monkeypatch, offset_mid, kept, left):
+    monkeypatch.setattr(trim, "search", inverted_search)
+    result = trim.trim(Counted(dac(offset_mid)))
+    assert result.code == kept
+    assert result.trimmed_mv == pytest.approx(left)
+    assert result.far_from_zero and not result.out_of_range
+    assert result.linearity.problems == []
+    assert result.problems[0].startswith(f"kept code {kept} leaves")
+
+
+@pytest.mark.parametrize("found, far", [(34, False), (35, True)])
+def test_residual_is_held_to_one_step(monkeypatch, found, far):
+    # The kept code sits one below the end, one step from zero when found is 34 and two when 35.
+    monkeypatch.setattr(trim, "search", ending_at(found))
+    result = trim.trim(Counted(dac(0.0)))
+    assert result.code == found - 1
+    assert result.trimmed_mv == pytest.approx((found - 33) * STEP)
+    assert result.far_from_zero is far
+
+
+@pytest.mark.parametrize("below, above, far", [
+    (0.19, 0.40, False),
+    (0.40, 0.19, False),
+    (0.19, 0.25, True),
+    (0.25, 0.19, True),
+])
+def test_residual_takes_the_larger_step(monkeypatch, below, above, far):
+    monkeypatch.setattr(trim, "search", ending_at(34))
+    result = trim.trim(Counted(bent({32: 0.3 - below, 33: 0.3, 34: 0.3 + above, 35: 0.3 + above + STEP})))
+    assert result.code == 33
+    assert result.far_from_zero is far
+
+
+def test_good_table_passes_residual_check():
+    for offset_mid in (-5.9, -2.5, -0.15, 0.05, 2.5, 6.0):
+        result = trim.trim(Counted(dac(offset_mid)))
+        assert abs(result.trimmed_mv) <= STEP / 2 + 1e-9
+        assert not result.far_from_zero and result.problems == []
 
 
 # ---------------------------------------------------------------------------
@@ -313,6 +383,15 @@ def test_command_fails_on_bad_dac(signoff, capsys, weights, step, message):
     assert message in capsys.readouterr().err
 
 
+def test_command_fails_when_search_ends_far_from_zero(signoff, capsys):
+    signoff.setattr(trim, "search", inverted_search)
+    signoff.setattr(ngspice, "run", ModelDut(dac(+0.5)))
+    assert trim.main([]) == 2
+    output = capsys.readouterr()
+    assert "trim_code = 62" in output.out
+    assert "trim: failed: kept code 62 leaves +6.2000 mV" in output.err
+
+
 def test_command_fails_out_of_range(signoff, capsys):
     signoff.setattr(ngspice, "run", ModelDut(dac(-7.0)))
     assert trim.main([]) == 2
@@ -342,3 +421,90 @@ def test_tracking_runs_at_the_trimmed_code(tmp_path):
     code = sum(1 << int(bit) for bit, level in alters if float(level) > 0)
     assert code == result.code == 45
     assert result.tracking_mv == pytest.approx(1.25)
+
+
+# ---------------------------------------------------------------------------
+# davit_trim cell alone in ngspice
+# ---------------------------------------------------------------------------
+
+CORNER = corners.corner("tt_3v3_27")
+SCHEMATIC = trim.ROOT / "xschem" / "davit_trim.sch"
+HOLD_V = 2.9
+CELL_CODES = (0, 31, 32, 33, 63)
+
+
+def schematic_unit_na():
+    found = re.findall(r"unit sink (\d+(?:\.\d+)?) nA", SCHEMATIC.read_text())
+    assert len(found) == 1, f"{SCHEMATIC} states no single unit current"
+    return float(found[0])
+
+
+def dac_currents(folder, codes, copies=1, seed=None):
+    """Sink current into FT2 less that into FT1, in nA, per copy of the cell and code.
+
+    FT1 and FT2 are held near their level in the buffer at tt_3v3_27, and VBT
+    comes from davit_bias on the bench's 10 uA.
+    """
+    netlists = [trim.NETLISTS / "davit_bias.spice", trim.NETLISTS / "davit_trim.spice"]
+    if missing := [str(path) for path in netlists if not path.exists()]:
+        raise FileNotFoundError(f"{', '.join(missing)} missing, run make netlist")
+    lines = ["* davit_trim alone, summing nodes held", corners.header(CORNER, seed).rstrip()]
+    lines += [f".include {path}" for path in netlists]
+    lines += ["VDD     VDD     0       {vdd}", "IREF    VDD     IBIAS   10u",
+              "XBIAS   VDD 0 IBIAS VBP VCP VCN VBN VBT VBS VTP VTN davit_bias"]
+    lines += [f"VT{bit}     T{bit}      0       0" for bit in range(trim.BITS)]
+    for copy in range(copies):
+        lines += [f"VFT1_{copy}  FT1_{copy}  0  {HOLD_V}", f"VFT2_{copy}  FT2_{copy}  0  {HOLD_V}",
+                  f"XTRIM{copy}  VDD 0 T0 T1 T2 T3 T4 T5 VBT FT1_{copy} FT2_{copy} davit_trim"]
+    lines += [".control"]
+    for code in codes:
+        lines += [f"alter vt{bit} dc={CORNER.vdd if code >> bit & 1 else 0:g}" for bit in range(trim.BITS)]
+        lines.append("op")
+        for copy in range(copies):
+            # A sink draws its current out of the holding source's positive terminal.
+            lines.append(f"let diff_{code}_{copy} = (i(vft1_{copy}) - i(vft2_{copy})) * 1e9")
+            lines.append(f"print diff_{code}_{copy}")
+    lines += [".endc", ".end"]
+    values = ngspice.run("\n".join(lines) + "\n", folder, "dac")
+    return [{code: values[f"diff_{code}_{copy}"] for code in codes} for copy in range(copies)]
+
+
+def test_dac_cell_is_centred_and_monotonic(tmp_path):
+    diff = dac_currents(tmp_path, CELL_CODES)[0]
+    unit = (diff[63] - diff[0]) / 126
+    assert unit == pytest.approx(schematic_unit_na(), rel=0.03)
+
+    # Code c sinks c units from FT2 and 64 - c from FT1, the centring unit included.
+    assert abs(diff[32]) < 0.05 * unit
+    assert diff[0] < diff[31] < diff[32] < diff[33] < diff[63]
+    assert diff[0] == pytest.approx(-64 * unit, rel=0.02)
+    assert diff[32] - diff[31] == pytest.approx(2 * unit, rel=0.1)
+    assert diff[33] - diff[32] == pytest.approx(2 * unit, rel=0.1)
+
+
+def test_dac_msb_group_matches_lower_units(tmp_path):
+    copies = dac_currents(tmp_path, (0, 31, 32, 63), copies=30, seed=7)
+    errors = []
+    for diff in copies:
+        unit = (diff[63] - diff[0]) / 126
+        errors.append((diff[32] - diff[31]) / 2 / unit - 1)
+    sigma = statistics.pstdev(errors)
+
+    # A header without the mismatch sections would give no spread at all.
+    assert 0.03 < sigma <= 0.3
+
+
+def test_schematic_is_the_generated_one(tmp_path):
+    generator = trim.ROOT / "xschem" / "davit_trim.py"
+    subprocess.run([sys.executable, str(generator), str(tmp_path / "davit_trim.sch")], check=True)
+    assert (tmp_path / "davit_trim.sch").read_text() == SCHEMATIC.read_text()
+
+
+def test_every_unit_is_its_own_device():
+    netlist = (trim.NETLISTS / "davit_trim.spice").read_text()
+    units = re.findall(r"(?m)^XU(\d)_\d+ D(\d) VBT VSS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1$", netlist)
+    assert sorted(int(bit) for bit, drain in units if bit == drain) == sorted(
+        bit for bit in range(trim.BITS) for _ in range(1 << bit))
+    assert re.search(r"(?m)^XUC DC VBT VSS VSS sg13_hv_nmos w=1u l=20u ng=1 m=1$", netlist)
+    assert re.search(r"(?m)^XSC FT1 VDD DC VSS ", netlist)
+    assert not re.search(r"(?im)^x.*\sm=(?!1\b)", netlist)

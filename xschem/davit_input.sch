@@ -56,7 +56,7 @@ C {lab_pin.sym} 100 200 0 1 {name=p25 sig_type=std_logic lab=TP}
 N 100 140 200 140 {lab=VDD}
 C {lab_pin.sym} 200 140 0 1 {name=p26 sig_type=std_logic lab=VDD}
 T {PMOS tail, tail_ratio x VBP diode, 80 uA floor} 10 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 140 0 0 {name=MP1 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 140 0 0 {name=MP1 l=1u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 140 0 0 {name=p27 sig_type=std_logic lab=INN}
 N 420 110 420 80 {lab=TP}
 C {lab_pin.sym} 420 80 0 1 {name=p28 sig_type=std_logic lab=TP}
@@ -64,8 +64,8 @@ N 420 170 420 200 {lab=FB1}
 C {lab_pin.sym} 420 200 0 1 {name=p29 sig_type=std_logic lab=FB1}
 N 420 140 520 140 {lab=TP}
 C {lab_pin.sym} 520 140 0 1 {name=p30 sig_type=std_logic lab=TP}
-T {PMOS pair, L 2u, WL 240 um2 floor} 330 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 140 0 0 {name=MP2 l=2u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS pair, L 1u, gm near NMOS pair, WL 240 um2 floor} 330 220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 140 0 0 {name=MP2 l=1u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 140 0 0 {name=p31 sig_type=std_logic lab=INP}
 N 740 110 740 80 {lab=TP}
 C {lab_pin.sym} 740 80 0 1 {name=p32 sig_type=std_logic lab=TP}
@@ -73,7 +73,7 @@ N 740 170 740 200 {lab=FB2}
 C {lab_pin.sym} 740 200 0 1 {name=p33 sig_type=std_logic lab=FB2}
 N 740 140 840 140 {lab=TP}
 C {lab_pin.sym} 840 140 0 1 {name=p34 sig_type=std_logic lab=TP}
-T {PMOS pair, L 2u, WL 240 um2 floor} 650 220 0 0 0.25 0.25 {}
+T {PMOS pair, L 1u, gm near NMOS pair, WL 240 um2 floor} 650 220 0 0 0.25 0.25 {}
 T {Wire loads} 0 420 0 0 0.5 0.5 {}
 T {Inputs and FT/FB leave the cell, tails join large devices} 0 455 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 40 560 0 0 {name=CW_VDD model=cparasitic C=30f spiceprefix=X}

@@ -7,42 +7,42 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -90 100 -90 {}
-L 4 -100 90 100 90 {}
-L 4 -100 -90 -100 90 {}
-L 4 100 -90 100 90 {}
-B 5 -122.5 -72.5 -117.5 -67.5 {name=VDD dir=inout}
-B 5 -122.5 -52.5 -117.5 -47.5 {name=VSS dir=inout}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=GP dir=in}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=GN dir=in}
-B 5 -122.5 7.5 -117.5 12.5 {name=FT2 dir=inout}
-B 5 -122.5 27.5 -117.5 32.5 {name=FB2 dir=inout}
-B 5 117.5 -72.5 122.5 -67.5 {name=OUT dir=out}
-B 5 -122.5 47.5 -117.5 52.5 {name=VBP dir=in}
-B 5 -122.5 67.5 -117.5 72.5 {name=VBN dir=in}
-B 5 117.5 -52.5 122.5 -47.5 {name=VABP dir=out}
-B 5 117.5 -32.5 122.5 -27.5 {name=VABN dir=out}
-L 4 -120 -70 -100 -70 {}
-T {VDD} -95 -76 0 0 0.2 0.2 {}
-L 4 -120 -50 -100 -50 {}
-T {VSS} -95 -56 0 0 0.2 0.2 {}
-L 4 -120 -30 -100 -30 {}
-T {GP} -95 -36 0 0 0.2 0.2 {}
-L 4 -120 -10 -100 -10 {}
-T {GN} -95 -16 0 0 0.2 0.2 {}
-L 4 -120 10 -100 10 {}
-T {FT2} -95 4 0 0 0.2 0.2 {}
-L 4 -120 30 -100 30 {}
-T {FB2} -95 24 0 0 0.2 0.2 {}
-L 4 100 -70 120 -70 {}
-T {OUT} 95 -76 0 1 0.2 0.2 {}
-L 4 -120 50 -100 50 {}
-T {VBP} -95 44 0 0 0.2 0.2 {}
-L 4 -120 70 -100 70 {}
-T {VBN} -95 64 0 0 0.2 0.2 {}
-L 4 100 -50 120 -50 {}
-T {VABP} 95 -56 0 1 0.2 0.2 {}
-L 4 100 -30 120 -30 {}
-T {VABN} 95 -36 0 1 0.2 0.2 {}
-T {@symname} -100 -120 0 0 0.3 0.3 {}
-T {@name} -100 95 0 0 0.3 0.3 {}
+L 4 -100 -120 100 -120 {}
+L 4 -100 120 100 120 {}
+L 4 -100 -120 -100 120 {}
+L 4 100 -120 100 120 {}
+B 5 -122.5 -102.5 -117.5 -97.5 {name=VDD dir=inout}
+B 5 -122.5 -82.5 -117.5 -77.5 {name=VSS dir=inout}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=GP dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=GN dir=in}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=FT2 dir=inout}
+B 5 -122.5 -2.5 -117.5 2.5 {name=FB2 dir=inout}
+B 5 117.5 -102.5 122.5 -97.5 {name=OUT dir=out}
+B 5 -122.5 17.5 -117.5 22.5 {name=VBP dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=VBN dir=in}
+B 5 117.5 -82.5 122.5 -77.5 {name=VABP dir=out}
+B 5 117.5 -62.5 122.5 -57.5 {name=VABN dir=out}
+L 4 -120 -100 -100 -100 {}
+T {VDD} -95 -106 0 0 0.2 0.2 {}
+L 4 -120 -80 -100 -80 {}
+T {VSS} -95 -86 0 0 0.2 0.2 {}
+L 4 -120 -60 -100 -60 {}
+T {GP} -95 -66 0 0 0.2 0.2 {}
+L 4 -120 -40 -100 -40 {}
+T {GN} -95 -46 0 0 0.2 0.2 {}
+L 4 -120 -20 -100 -20 {}
+T {FT2} -95 -26 0 0 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+T {FB2} -95 -6 0 0 0.2 0.2 {}
+L 4 120 -100 100 -100 {}
+T {OUT} 95 -106 0 1 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+T {VBP} -95 14 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+T {VBN} -95 34 0 0 0.2 0.2 {}
+L 4 120 -80 100 -80 {}
+T {VABP} 95 -86 0 1 0.2 0.2 {}
+L 4 120 -60 100 -60 {}
+T {VABN} 95 -66 0 1 0.2 0.2 {}
+T {@symname} -100 -150 0 0 0.3 0.3 {}
+T {@name} -100 125 0 0 0.3 0.3 {}

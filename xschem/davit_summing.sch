@@ -16,202 +16,223 @@ C {iopin.sym} -480 -140 0 0 {name=p5 lab=FB1}
 C {iopin.sym} -480 -100 0 0 {name=p6 lab=FB2}
 C {opin.sym} -480 -60 0 0 {name=p7 lab=GP}
 C {opin.sym} -480 -20 0 0 {name=p8 lab=GN}
-C {ipin.sym} -480 20 0 0 {name=p9 lab=VBP}
+C {ipin.sym} -480 20 0 0 {name=p9 lab=VBS}
 C {ipin.sym} -480 60 0 0 {name=p10 lab=VCP}
 C {ipin.sym} -480 100 0 0 {name=p11 lab=VCN}
 C {ipin.sym} -480 140 0 0 {name=p12 lab=VBN}
 C {ipin.sym} -480 180 0 0 {name=p13 lab=VABP}
 C {ipin.sym} -480 220 0 0 {name=p14 lab=VABN}
 T {Upper sources and cascodes} 0 -420 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 -280 0 0 {name=MS1 l=4u w=240u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 -280 0 0 {name=p15 sig_type=std_logic lab=VBP}
-N 100 -310 100 -340 {lab=VDD}
-C {lab_pin.sym} 100 -340 0 1 {name=p16 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -280 0 0 {name=MS1 l=4u w=480u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 -280 0 0 {name=p15 sig_type=std_logic lab=VBS}
+N 100 -310 100 -340 {lab=T1}
+C {lab_pin.sym} 100 -340 0 1 {name=p16 sig_type=std_logic lab=T1}
 N 100 -250 100 -220 {lab=FT1}
 C {lab_pin.sym} 100 -220 0 1 {name=p17 sig_type=std_logic lab=FT1}
 N 100 -280 200 -280 {lab=VDD}
 C {lab_pin.sym} 200 -280 0 1 {name=p18 sig_type=std_logic lab=VDD}
 T {upper source, 1.2 tails plus DAC, L 4u matching} 10 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -280 0 0 {name=MS2 l=4u w=240u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -280 0 0 {name=p19 sig_type=std_logic lab=VBP}
-N 420 -310 420 -340 {lab=VDD}
-C {lab_pin.sym} 420 -340 0 1 {name=p20 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -280 0 0 {name=MS2 l=4u w=480u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -280 0 0 {name=p19 sig_type=std_logic lab=VBS}
+N 420 -310 420 -340 {lab=T2}
+C {lab_pin.sym} 420 -340 0 1 {name=p20 sig_type=std_logic lab=T2}
 N 420 -250 420 -220 {lab=FT2}
 C {lab_pin.sym} 420 -220 0 1 {name=p21 sig_type=std_logic lab=FT2}
 N 420 -280 520 -280 {lab=VDD}
 C {lab_pin.sym} 520 -280 0 1 {name=p22 sig_type=std_logic lab=VDD}
 T {upper source, 1.2 tails plus DAC, L 4u matching} 330 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -280 0 0 {name=MC1 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 -280 0 0 {name=p23 sig_type=std_logic lab=VCP}
-N 740 -310 740 -340 {lab=FT1}
-C {lab_pin.sym} 740 -340 0 1 {name=p24 sig_type=std_logic lab=FT1}
-N 740 -250 740 -220 {lab=X1}
-C {lab_pin.sym} 740 -220 0 1 {name=p25 sig_type=std_logic lab=X1}
-N 740 -280 840 -280 {lab=VDD}
-C {lab_pin.sym} 840 -280 0 1 {name=p26 sig_type=std_logic lab=VDD}
-T {upper cascode, L trades gain for pole} 650 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -280 0 0 {name=MC2 l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -280 0 0 {name=p27 sig_type=std_logic lab=VCP}
-N 1060 -310 1060 -340 {lab=FT2}
-C {lab_pin.sym} 1060 -340 0 1 {name=p28 sig_type=std_logic lab=FT2}
-N 1060 -250 1060 -220 {lab=GP}
-C {lab_pin.sym} 1060 -220 0 1 {name=p29 sig_type=std_logic lab=GP}
-N 1060 -280 1160 -280 {lab=VDD}
-C {lab_pin.sym} 1160 -280 0 1 {name=p30 sig_type=std_logic lab=VDD}
-T {upper cascode, L trades gain for pole} 970 -200 0 0 0.25 0.25 {}
-T {Floating source, branch 1} 0 0 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 140 0 0 {name=MFP l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 140 0 0 {name=p31 sig_type=std_logic lab=VABP}
-N 100 110 100 80 {lab=Y1}
-C {lab_pin.sym} 100 80 0 1 {name=p32 sig_type=std_logic lab=Y1}
-N 100 170 100 200 {lab=X1}
-C {lab_pin.sym} 100 200 0 1 {name=p33 sig_type=std_logic lab=X1}
-N 100 140 200 140 {lab=VDD}
-C {lab_pin.sym} 200 140 0 1 {name=p34 sig_type=std_logic lab=VDD}
-T {copy of class-AB PMOS} 10 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 140 0 0 {name=MFN l=0.5u w=27u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 140 0 0 {name=p35 sig_type=std_logic lab=VABN}
-N 420 110 420 80 {lab=X1}
-C {lab_pin.sym} 420 80 0 1 {name=p36 sig_type=std_logic lab=X1}
-N 420 170 420 200 {lab=Y1}
-C {lab_pin.sym} 420 200 0 1 {name=p37 sig_type=std_logic lab=Y1}
-N 420 140 520 140 {lab=VSS}
-C {lab_pin.sym} 520 140 0 1 {name=p38 sig_type=std_logic lab=VSS}
-T {copy of class-AB NMOS} 330 220 0 0 0.25 0.25 {}
-T {Lower cascodes and mirror} 0 420 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 80 560 0 0 {name=MD1 l=0.5u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 560 0 0 {name=p39 sig_type=std_logic lab=VCN}
-N 100 530 100 500 {lab=Y1}
-C {lab_pin.sym} 100 500 0 1 {name=p40 sig_type=std_logic lab=Y1}
-N 100 590 100 620 {lab=FB1}
-C {lab_pin.sym} 100 620 0 1 {name=p41 sig_type=std_logic lab=FB1}
-N 100 560 200 560 {lab=VSS}
-C {lab_pin.sym} 200 560 0 1 {name=p42 sig_type=std_logic lab=VSS}
-T {lower cascode, short L for GN headroom} 10 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 560 0 0 {name=MD2 l=0.5u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 560 0 0 {name=p43 sig_type=std_logic lab=VCN}
-N 420 530 420 500 {lab=GN}
-C {lab_pin.sym} 420 500 0 1 {name=p44 sig_type=std_logic lab=GN}
-N 420 590 420 620 {lab=FB2}
-C {lab_pin.sym} 420 620 0 1 {name=p45 sig_type=std_logic lab=FB2}
-N 420 560 520 560 {lab=VSS}
-C {lab_pin.sym} 520 560 0 1 {name=p46 sig_type=std_logic lab=VSS}
-T {lower cascode, short L for GN headroom} 330 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 560 0 0 {name=MM1 l=4u w=330u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 560 0 0 {name=p47 sig_type=std_logic lab=Y1}
-N 740 530 740 500 {lab=FB1}
-C {lab_pin.sym} 740 500 0 1 {name=p48 sig_type=std_logic lab=FB1}
-N 740 590 740 620 {lab=S1}
-C {lab_pin.sym} 740 620 0 1 {name=p49 sig_type=std_logic lab=S1}
-N 740 560 840 560 {lab=VSS}
-C {lab_pin.sym} 840 560 0 1 {name=p50 sig_type=std_logic lab=VSS}
-T {mirror, L 4u, 960 um2 floor for tracking} 650 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 560 0 0 {name=MM2 l=4u w=330u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 560 0 0 {name=p51 sig_type=std_logic lab=Y1}
-N 1060 530 1060 500 {lab=FB2}
-C {lab_pin.sym} 1060 500 0 1 {name=p52 sig_type=std_logic lab=FB2}
-N 1060 590 1060 620 {lab=S2}
-C {lab_pin.sym} 1060 620 0 1 {name=p53 sig_type=std_logic lab=S2}
-N 1060 560 1160 560 {lab=VSS}
-C {lab_pin.sym} 1160 560 0 1 {name=p54 sig_type=std_logic lab=VSS}
-T {mirror, L 4u, 960 um2 floor for tracking} 970 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1360 560 0 0 {name=R1 w=12u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1360 530 1360 500 {lab=S1}
-C {lab_pin.sym} 1360 500 0 1 {name=p55 sig_type=std_logic lab=S1}
-N 1360 590 1360 620 {lab=VSS}
-C {lab_pin.sym} 1360 620 0 1 {name=p56 sig_type=std_logic lab=VSS}
-T {rppd degeneration, 12u wide for matching} 1290 640 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1680 560 0 0 {name=R2 w=12u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1680 530 1680 500 {lab=S2}
-C {lab_pin.sym} 1680 500 0 1 {name=p57 sig_type=std_logic lab=S2}
-N 1680 590 1680 620 {lab=VSS}
-C {lab_pin.sym} 1680 620 0 1 {name=p58 sig_type=std_logic lab=VSS}
-T {rppd degeneration, 12u wide for matching} 1610 640 0 0 0.25 0.25 {}
-T {Wire loads} 0 840 0 0 0.5 0.5 {}
-T {Ports 10f to 30f, local nodes 5f to 15f, VBN is a port stub} 0 875 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 40 980 0 0 {name=CW_VDD model=cparasitic C=30f spiceprefix=X}
-N 40 950 40 930 {lab=VDD}
-C {lab_pin.sym} 40 930 0 1 {name=p59 sig_type=std_logic lab=VDD}
-N 40 1010 40 1030 {lab=VSS}
-C {lab_pin.sym} 40 1030 0 1 {name=p60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 980 0 0 {name=CW_FT1 model=cparasitic C=20f spiceprefix=X}
-N 160 950 160 930 {lab=FT1}
-C {lab_pin.sym} 160 930 0 1 {name=p61 sig_type=std_logic lab=FT1}
-N 160 1010 160 1030 {lab=VSS}
-C {lab_pin.sym} 160 1030 0 1 {name=p62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 980 0 0 {name=CW_FT2 model=cparasitic C=20f spiceprefix=X}
-N 280 950 280 930 {lab=FT2}
-C {lab_pin.sym} 280 930 0 1 {name=p63 sig_type=std_logic lab=FT2}
-N 280 1010 280 1030 {lab=VSS}
-C {lab_pin.sym} 280 1030 0 1 {name=p64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 980 0 0 {name=CW_FB1 model=cparasitic C=20f spiceprefix=X}
-N 400 950 400 930 {lab=FB1}
-C {lab_pin.sym} 400 930 0 1 {name=p65 sig_type=std_logic lab=FB1}
-N 400 1010 400 1030 {lab=VSS}
-C {lab_pin.sym} 400 1030 0 1 {name=p66 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 980 0 0 {name=CW_FB2 model=cparasitic C=20f spiceprefix=X}
-N 520 950 520 930 {lab=FB2}
-C {lab_pin.sym} 520 930 0 1 {name=p67 sig_type=std_logic lab=FB2}
-N 520 1010 520 1030 {lab=VSS}
-C {lab_pin.sym} 520 1030 0 1 {name=p68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 980 0 0 {name=CW_GP model=cparasitic C=20f spiceprefix=X}
-N 640 950 640 930 {lab=GP}
-C {lab_pin.sym} 640 930 0 1 {name=p69 sig_type=std_logic lab=GP}
-N 640 1010 640 1030 {lab=VSS}
-C {lab_pin.sym} 640 1030 0 1 {name=p70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 760 980 0 0 {name=CW_GN model=cparasitic C=20f spiceprefix=X}
-N 760 950 760 930 {lab=GN}
-C {lab_pin.sym} 760 930 0 1 {name=p71 sig_type=std_logic lab=GN}
-N 760 1010 760 1030 {lab=VSS}
-C {lab_pin.sym} 760 1030 0 1 {name=p72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 980 0 0 {name=CW_VBP model=cparasitic C=20f spiceprefix=X}
-N 880 950 880 930 {lab=VBP}
-C {lab_pin.sym} 880 930 0 1 {name=p73 sig_type=std_logic lab=VBP}
-N 880 1010 880 1030 {lab=VSS}
-C {lab_pin.sym} 880 1030 0 1 {name=p74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 980 0 0 {name=CW_VCP model=cparasitic C=10f spiceprefix=X}
-N 1000 950 1000 930 {lab=VCP}
-C {lab_pin.sym} 1000 930 0 1 {name=p75 sig_type=std_logic lab=VCP}
-N 1000 1010 1000 1030 {lab=VSS}
-C {lab_pin.sym} 1000 1030 0 1 {name=p76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1120 980 0 0 {name=CW_VCN model=cparasitic C=10f spiceprefix=X}
-N 1120 950 1120 930 {lab=VCN}
-C {lab_pin.sym} 1120 930 0 1 {name=p77 sig_type=std_logic lab=VCN}
-N 1120 1010 1120 1030 {lab=VSS}
-C {lab_pin.sym} 1120 1030 0 1 {name=p78 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1240 980 0 0 {name=CW_VBN model=cparasitic C=5f spiceprefix=X}
-N 1240 950 1240 930 {lab=VBN}
-C {lab_pin.sym} 1240 930 0 1 {name=p79 sig_type=std_logic lab=VBN}
-N 1240 1010 1240 1030 {lab=VSS}
-C {lab_pin.sym} 1240 1030 0 1 {name=p80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1360 980 0 0 {name=CW_VABP model=cparasitic C=10f spiceprefix=X}
-N 1360 950 1360 930 {lab=VABP}
-C {lab_pin.sym} 1360 930 0 1 {name=p81 sig_type=std_logic lab=VABP}
-N 1360 1010 1360 1030 {lab=VSS}
-C {lab_pin.sym} 1360 1030 0 1 {name=p82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 40 1160 0 0 {name=CW_VABN model=cparasitic C=10f spiceprefix=X}
-N 40 1130 40 1110 {lab=VABN}
-C {lab_pin.sym} 40 1110 0 1 {name=p83 sig_type=std_logic lab=VABN}
-N 40 1190 40 1210 {lab=VSS}
-C {lab_pin.sym} 40 1210 0 1 {name=p84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 1160 0 0 {name=CW_X1 model=cparasitic C=10f spiceprefix=X}
-N 160 1130 160 1110 {lab=X1}
-C {lab_pin.sym} 160 1110 0 1 {name=p85 sig_type=std_logic lab=X1}
-N 160 1190 160 1210 {lab=VSS}
-C {lab_pin.sym} 160 1210 0 1 {name=p86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 1160 0 0 {name=CW_Y1 model=cparasitic C=15f spiceprefix=X}
-N 280 1130 280 1110 {lab=Y1}
-C {lab_pin.sym} 280 1110 0 1 {name=p87 sig_type=std_logic lab=Y1}
-N 280 1190 280 1210 {lab=VSS}
-C {lab_pin.sym} 280 1210 0 1 {name=p88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1160 0 0 {name=CW_S1 model=cparasitic C=5f spiceprefix=X}
-N 400 1130 400 1110 {lab=S1}
-C {lab_pin.sym} 400 1110 0 1 {name=p89 sig_type=std_logic lab=S1}
-N 400 1190 400 1210 {lab=VSS}
-C {lab_pin.sym} 400 1210 0 1 {name=p90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 1160 0 0 {name=CW_S2 model=cparasitic C=5f spiceprefix=X}
-N 520 1130 520 1110 {lab=S2}
-C {lab_pin.sym} 520 1110 0 1 {name=p91 sig_type=std_logic lab=S2}
-N 520 1190 520 1210 {lab=VSS}
-C {lab_pin.sym} 520 1210 0 1 {name=p92 sig_type=std_logic lab=VSS}
-T {sizes written by make size (sizing/history.csv, seed 1): MC1, MC2, MD1, MD2, MFN, MFP, MM1, MM2, MS1, MS2, R1, R2} -480 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 720 -280 0 0 {name=RS1 w=12u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 720 -310 720 -340 {lab=VDD}
+C {lab_pin.sym} 720 -340 0 1 {name=p23 sig_type=std_logic lab=VDD}
+N 720 -250 720 -220 {lab=T1}
+C {lab_pin.sym} 720 -220 0 1 {name=p24 sig_type=std_logic lab=T1}
+T {rppd degeneration, cuts noise and mismatch} 650 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1040 -280 0 0 {name=RS2 w=12u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1040 -310 1040 -340 {lab=VDD}
+C {lab_pin.sym} 1040 -340 0 1 {name=p25 sig_type=std_logic lab=VDD}
+N 1040 -250 1040 -220 {lab=T2}
+C {lab_pin.sym} 1040 -220 0 1 {name=p26 sig_type=std_logic lab=T2}
+T {rppd degeneration, cuts noise and mismatch} 970 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -280 0 0 {name=MC1 l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 -280 0 0 {name=p27 sig_type=std_logic lab=VCP}
+N 1380 -310 1380 -340 {lab=FT1}
+C {lab_pin.sym} 1380 -340 0 1 {name=p28 sig_type=std_logic lab=FT1}
+N 1380 -250 1380 -220 {lab=X1}
+C {lab_pin.sym} 1380 -220 0 1 {name=p29 sig_type=std_logic lab=X1}
+N 1380 -280 1480 -280 {lab=VDD}
+C {lab_pin.sym} 1480 -280 0 1 {name=p30 sig_type=std_logic lab=VDD}
+T {upper cascode, short L, low Vdsat for GP} 1290 -200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -280 0 0 {name=MC2 l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 -280 0 0 {name=p31 sig_type=std_logic lab=VCP}
+N 1700 -310 1700 -340 {lab=FT2}
+C {lab_pin.sym} 1700 -340 0 1 {name=p32 sig_type=std_logic lab=FT2}
+N 1700 -250 1700 -220 {lab=GP}
+C {lab_pin.sym} 1700 -220 0 1 {name=p33 sig_type=std_logic lab=GP}
+N 1700 -280 1800 -280 {lab=VDD}
+C {lab_pin.sym} 1800 -280 0 1 {name=p34 sig_type=std_logic lab=VDD}
+T {upper cascode, short L, low Vdsat for GP} 1610 -200 0 0 0.25 0.25 {}
+T {Floating source, branch 1} 0 -20 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 120 0 0 {name=MFP l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 60 120 0 0 {name=p35 sig_type=std_logic lab=VABP}
+N 100 90 100 60 {lab=Y1}
+C {lab_pin.sym} 100 60 0 1 {name=p36 sig_type=std_logic lab=Y1}
+N 100 150 100 180 {lab=X1}
+C {lab_pin.sym} 100 180 0 1 {name=p37 sig_type=std_logic lab=X1}
+N 100 120 200 120 {lab=VDD}
+C {lab_pin.sym} 200 120 0 1 {name=p38 sig_type=std_logic lab=VDD}
+T {copy of class-AB PMOS} 10 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 120 0 0 {name=MFN l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 120 0 0 {name=p39 sig_type=std_logic lab=VABN}
+N 420 90 420 60 {lab=X1}
+C {lab_pin.sym} 420 60 0 1 {name=p40 sig_type=std_logic lab=X1}
+N 420 150 420 180 {lab=Y1}
+C {lab_pin.sym} 420 180 0 1 {name=p41 sig_type=std_logic lab=Y1}
+N 420 120 520 120 {lab=VSS}
+C {lab_pin.sym} 520 120 0 1 {name=p42 sig_type=std_logic lab=VSS}
+T {wider than output MFN, Y1 sits above GN} 330 200 0 0 0.25 0.25 {}
+T {Lower cascodes and mirror} 0 380 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 520 0 0 {name=MD1 l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 520 0 0 {name=p43 sig_type=std_logic lab=VCN}
+N 100 490 100 460 {lab=Y1}
+C {lab_pin.sym} 100 460 0 1 {name=p44 sig_type=std_logic lab=Y1}
+N 100 550 100 580 {lab=FB1}
+C {lab_pin.sym} 100 580 0 1 {name=p45 sig_type=std_logic lab=FB1}
+N 100 520 200 520 {lab=VSS}
+C {lab_pin.sym} 200 520 0 1 {name=p46 sig_type=std_logic lab=VSS}
+T {lower cascode, short L for GN headroom} 10 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 520 0 0 {name=MD2 l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 520 0 0 {name=p47 sig_type=std_logic lab=VCN}
+N 420 490 420 460 {lab=GN}
+C {lab_pin.sym} 420 460 0 1 {name=p48 sig_type=std_logic lab=GN}
+N 420 550 420 580 {lab=FB2}
+C {lab_pin.sym} 420 580 0 1 {name=p49 sig_type=std_logic lab=FB2}
+N 420 520 520 520 {lab=VSS}
+C {lab_pin.sym} 520 520 0 1 {name=p50 sig_type=std_logic lab=VSS}
+T {lower cascode, short L for GN headroom} 330 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 520 0 0 {name=MM1 l=4u w=480u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 520 0 0 {name=p51 sig_type=std_logic lab=Y1}
+N 740 490 740 460 {lab=FB1}
+C {lab_pin.sym} 740 460 0 1 {name=p52 sig_type=std_logic lab=FB1}
+N 740 550 740 580 {lab=S1}
+C {lab_pin.sym} 740 580 0 1 {name=p53 sig_type=std_logic lab=S1}
+N 740 520 840 520 {lab=VSS}
+C {lab_pin.sym} 840 520 0 1 {name=p54 sig_type=std_logic lab=VSS}
+T {mirror, L 4u, area for tracking} 650 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 520 0 0 {name=MM2 l=4u w=480u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 520 0 0 {name=p55 sig_type=std_logic lab=Y1}
+N 1060 490 1060 460 {lab=FB2}
+C {lab_pin.sym} 1060 460 0 1 {name=p56 sig_type=std_logic lab=FB2}
+N 1060 550 1060 580 {lab=S2}
+C {lab_pin.sym} 1060 580 0 1 {name=p57 sig_type=std_logic lab=S2}
+N 1060 520 1160 520 {lab=VSS}
+C {lab_pin.sym} 1160 520 0 1 {name=p58 sig_type=std_logic lab=VSS}
+T {mirror, L 4u, area for tracking} 970 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1360 520 0 0 {name=R1 w=12u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1360 490 1360 460 {lab=S1}
+C {lab_pin.sym} 1360 460 0 1 {name=p59 sig_type=std_logic lab=S1}
+N 1360 550 1360 580 {lab=VSS}
+C {lab_pin.sym} 1360 580 0 1 {name=p60 sig_type=std_logic lab=VSS}
+T {rppd degeneration, 12u wide for matching} 1290 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1680 520 0 0 {name=R2 w=12u l=24u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 1680 490 1680 460 {lab=S2}
+C {lab_pin.sym} 1680 460 0 1 {name=p61 sig_type=std_logic lab=S2}
+N 1680 550 1680 580 {lab=VSS}
+C {lab_pin.sym} 1680 580 0 1 {name=p62 sig_type=std_logic lab=VSS}
+T {rppd degeneration, 12u wide for matching} 1610 600 0 0 0.25 0.25 {}
+T {Wire loads} 0 780 0 0 0.5 0.5 {}
+T {Ports 10f to 30f, local nodes 5f to 15f, VBN is a port stub} 0 815 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 40 920 0 0 {name=CW_VDD model=cparasitic C=30f spiceprefix=X}
+N 40 890 40 870 {lab=VDD}
+C {lab_pin.sym} 40 870 0 1 {name=p63 sig_type=std_logic lab=VDD}
+N 40 950 40 970 {lab=VSS}
+C {lab_pin.sym} 40 970 0 1 {name=p64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 160 920 0 0 {name=CW_FT1 model=cparasitic C=20f spiceprefix=X}
+N 160 890 160 870 {lab=FT1}
+C {lab_pin.sym} 160 870 0 1 {name=p65 sig_type=std_logic lab=FT1}
+N 160 950 160 970 {lab=VSS}
+C {lab_pin.sym} 160 970 0 1 {name=p66 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 280 920 0 0 {name=CW_FT2 model=cparasitic C=20f spiceprefix=X}
+N 280 890 280 870 {lab=FT2}
+C {lab_pin.sym} 280 870 0 1 {name=p67 sig_type=std_logic lab=FT2}
+N 280 950 280 970 {lab=VSS}
+C {lab_pin.sym} 280 970 0 1 {name=p68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 920 0 0 {name=CW_FB1 model=cparasitic C=20f spiceprefix=X}
+N 400 890 400 870 {lab=FB1}
+C {lab_pin.sym} 400 870 0 1 {name=p69 sig_type=std_logic lab=FB1}
+N 400 950 400 970 {lab=VSS}
+C {lab_pin.sym} 400 970 0 1 {name=p70 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 520 920 0 0 {name=CW_FB2 model=cparasitic C=20f spiceprefix=X}
+N 520 890 520 870 {lab=FB2}
+C {lab_pin.sym} 520 870 0 1 {name=p71 sig_type=std_logic lab=FB2}
+N 520 950 520 970 {lab=VSS}
+C {lab_pin.sym} 520 970 0 1 {name=p72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 920 0 0 {name=CW_GP model=cparasitic C=20f spiceprefix=X}
+N 640 890 640 870 {lab=GP}
+C {lab_pin.sym} 640 870 0 1 {name=p73 sig_type=std_logic lab=GP}
+N 640 950 640 970 {lab=VSS}
+C {lab_pin.sym} 640 970 0 1 {name=p74 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 760 920 0 0 {name=CW_GN model=cparasitic C=20f spiceprefix=X}
+N 760 890 760 870 {lab=GN}
+C {lab_pin.sym} 760 870 0 1 {name=p75 sig_type=std_logic lab=GN}
+N 760 950 760 970 {lab=VSS}
+C {lab_pin.sym} 760 970 0 1 {name=p76 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 880 920 0 0 {name=CW_VBS model=cparasitic C=20f spiceprefix=X}
+N 880 890 880 870 {lab=VBS}
+C {lab_pin.sym} 880 870 0 1 {name=p77 sig_type=std_logic lab=VBS}
+N 880 950 880 970 {lab=VSS}
+C {lab_pin.sym} 880 970 0 1 {name=p78 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1000 920 0 0 {name=CW_VCP model=cparasitic C=10f spiceprefix=X}
+N 1000 890 1000 870 {lab=VCP}
+C {lab_pin.sym} 1000 870 0 1 {name=p79 sig_type=std_logic lab=VCP}
+N 1000 950 1000 970 {lab=VSS}
+C {lab_pin.sym} 1000 970 0 1 {name=p80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1120 920 0 0 {name=CW_VCN model=cparasitic C=10f spiceprefix=X}
+N 1120 890 1120 870 {lab=VCN}
+C {lab_pin.sym} 1120 870 0 1 {name=p81 sig_type=std_logic lab=VCN}
+N 1120 950 1120 970 {lab=VSS}
+C {lab_pin.sym} 1120 970 0 1 {name=p82 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1240 920 0 0 {name=CW_VBN model=cparasitic C=5f spiceprefix=X}
+N 1240 890 1240 870 {lab=VBN}
+C {lab_pin.sym} 1240 870 0 1 {name=p83 sig_type=std_logic lab=VBN}
+N 1240 950 1240 970 {lab=VSS}
+C {lab_pin.sym} 1240 970 0 1 {name=p84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1360 920 0 0 {name=CW_VABP model=cparasitic C=10f spiceprefix=X}
+N 1360 890 1360 870 {lab=VABP}
+C {lab_pin.sym} 1360 870 0 1 {name=p85 sig_type=std_logic lab=VABP}
+N 1360 950 1360 970 {lab=VSS}
+C {lab_pin.sym} 1360 970 0 1 {name=p86 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 40 1100 0 0 {name=CW_VABN model=cparasitic C=10f spiceprefix=X}
+N 40 1070 40 1050 {lab=VABN}
+C {lab_pin.sym} 40 1050 0 1 {name=p87 sig_type=std_logic lab=VABN}
+N 40 1130 40 1150 {lab=VSS}
+C {lab_pin.sym} 40 1150 0 1 {name=p88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 160 1100 0 0 {name=CW_X1 model=cparasitic C=10f spiceprefix=X}
+N 160 1070 160 1050 {lab=X1}
+C {lab_pin.sym} 160 1050 0 1 {name=p89 sig_type=std_logic lab=X1}
+N 160 1130 160 1150 {lab=VSS}
+C {lab_pin.sym} 160 1150 0 1 {name=p90 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 280 1100 0 0 {name=CW_Y1 model=cparasitic C=15f spiceprefix=X}
+N 280 1070 280 1050 {lab=Y1}
+C {lab_pin.sym} 280 1050 0 1 {name=p91 sig_type=std_logic lab=Y1}
+N 280 1130 280 1150 {lab=VSS}
+C {lab_pin.sym} 280 1150 0 1 {name=p92 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 1100 0 0 {name=CW_S1 model=cparasitic C=5f spiceprefix=X}
+N 400 1070 400 1050 {lab=S1}
+C {lab_pin.sym} 400 1050 0 1 {name=p93 sig_type=std_logic lab=S1}
+N 400 1130 400 1150 {lab=VSS}
+C {lab_pin.sym} 400 1150 0 1 {name=p94 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 520 1100 0 0 {name=CW_S2 model=cparasitic C=5f spiceprefix=X}
+N 520 1070 520 1050 {lab=S2}
+C {lab_pin.sym} 520 1050 0 1 {name=p95 sig_type=std_logic lab=S2}
+N 520 1130 520 1150 {lab=VSS}
+C {lab_pin.sym} 520 1150 0 1 {name=p96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 1100 0 0 {name=CW_T1 model=cparasitic C=5f spiceprefix=X}
+N 640 1070 640 1050 {lab=T1}
+C {lab_pin.sym} 640 1050 0 1 {name=p97 sig_type=std_logic lab=T1}
+N 640 1130 640 1150 {lab=VSS}
+C {lab_pin.sym} 640 1150 0 1 {name=p98 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 760 1100 0 0 {name=CW_T2 model=cparasitic C=5f spiceprefix=X}
+N 760 1070 760 1050 {lab=T2}
+C {lab_pin.sym} 760 1050 0 1 {name=p99 sig_type=std_logic lab=T2}
+N 760 1130 760 1150 {lab=VSS}
+C {lab_pin.sym} 760 1150 0 1 {name=p100 sig_type=std_logic lab=VSS}
