@@ -5,6 +5,8 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 JOBS     ?= 2
+# About 60 minutes on 8 cores
+SIZE_FLAGS ?= --evaluations 200 --iterations 5
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
@@ -32,7 +34,7 @@ typical: netlist
 # Sizing: writes sizing/history.csv, sizing/sizes.json and the schematics
 # ---------------------------------------------------------------------------
 size: netlist
-	$(PYTHON) -m davit.size
+	$(PYTHON) -m davit.size $(SIZE_FLAGS)
 	rm -f $(DAVIT_SPICE)
 	$(MAKE) netlist
 
