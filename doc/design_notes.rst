@@ -137,3 +137,87 @@ tracking margin over mismatch (1.94 mV against 1.60 mV). The cost charges
 supply current only above its 0.75 mA target, settling at 0.01 a
 nanosecond, and tracking over mismatch only through six samples apart from
 the acceptance seeds, so the trade is the cost's own.
+
+9 Summing stacks in triode at the fast hot corner
+=================================================
+
+On the first circuit the tracking bench at ff_3v6_85 printed a headroom of
+-60 mV (all 30 mismatch samples between -77 mV and -43 mV). The upper
+cascode MC1 was in triode while only the PMOS pair conducted, from 0.2 V to
+about 0.95 V, and the lower cascodes were at the edge near VDD - 0.2 V. The
+loop gain at 1 Hz with the input at 0.2 V fell to about 75 dB there. VCP and
+VCN came from single diodes of high gate drive (2 um by 2 um PMOS and
+0.8 um by 2 um NMOS at 10 uA), whose levels follow neither the saturation
+voltage nor the degeneration drop of the stacks they bias.
+
+The bias cell now makes wide-swing levels. VBS is a degenerated copy of two
+fingers of the upper source, so the upper sources carry upper_ratio times
+10 uA with the same drop across their rppd. VCP is a diode at 1/120 of the
+cascode's width on a copy of that drop, and VCN a diode at 1/200 of the
+lower cascode's width on a copy of the mirror's drop. The diodes' extra
+overdrive leaves the device below each cascode about 50 mV out of triode at
+every corner. The summing_headroom and dc_gain_rails rows keep both.
+
+10 Slow settling tail from the PMOS tail line
+=============================================
+
+With the wide-swing levels in place, the settling bench at ss_3v0_85,
+level 1, gave 329 ns and the function bench a slow tail of about 0.7 mV.
+Near VDD - 0.2 V the PMOS tail enters triode, and its gate shared VBP with
+the class-AB bias and the trim reference. The gate charge pulled through the
+triode device kicked VBP, which then recovered with the decoupling's time
+constant. Each tail now has a line of its own (VTP and VTN, each from a
+10 uA diode of the tail's own length), so a kick stays on its tail. The same
+run then gave 158 ns, and the function bench 0.06 mV to 0.10 mV.
+
+11 Gain margin lost to a resonance above the bandwidth
+======================================================
+
+On the first circuit the loop gain fell to about -14 dB near 70 MHz to
+100 MHz, then climbed back to -7 dB to -9 dB at 150 MHz to 210 MHz, where the
+phase crossed -180 degrees (6.8 dB at ss_3v0_85, level 0.5). The output
+branch's cascodes (1 um long) put the poles of FT2 and FB2 close to the
+Miller loop's own, and the wide NMOS output device loaded GN. The cascodes
+are now 0.5 um long and twice as wide for the same current density, the
+NMOS output device is 60 um wide, and the Miller capacitors grew with the
+larger PMOS pair. The loop bench now prints gm_db over every phase crossing
+up to 10 GHz, and the gain_margin row holds it at every corner and level.
+
+12 Class-AB loops unbalanced
+============================
+
+The output stage's floating pair split 17 uA and 65 uA at tt_3v3_27, and its
+PMOS half cut off with OUT in the upper part of the range, because the
+reference stacks did not scale with the floating devices. The reference
+devices are now exact fractions of the devices they copy (MPR1 and MNR1 at
+1/16 of the output devices, MPR2 and MNR2 at 1/4 of the floating devices),
+which balances the floating pair to within a few microamperes at mid-supply.
+The replica pair in the summing stage stays unbalanced (about 66 uA and
+17 uA at mid-supply at tt_3v3_27). Its NMOS source is the lower mirror's
+gate, which lies some 60 mV above GN and moves with the branch current as
+the input pairs hand over. A wider replica NMOS (80 um) balanced it at
+mid-supply but went into triode at the high end of the range at the hot
+corners, so the replica keeps its width. Neither of its halves cuts off, and
+the tracking bench prints both halves' least currents.
+
+13 Output devices near the rails with the load
+==============================================
+
+With 160 uA into the 10 kOhm load at 0.2 V from a rail, the output PMOS
+leaves saturation (Vds - Vdsat of -34 mV at tt_3v3_27 and -70 mV at
+ff_3v6_85) and the NMOS by -10 mV at ff_3v6_85. The loop gain stays above
+the dc_gain_rails limit and the tracking error within its row, since the
+summing stage's gain carries the loop, so the buffer meets its rows there.
+A wider output PMOS (240 um) lowers its Vdsat but its gate capacitance and
+GP swing cost the upper stack's headroom (MC1 at -11 mV at ff_3v6_85), so
+the output devices keep their widths.
+
+14 Trim range of the centred DAC
+================================
+
+The trim DAC's unit is 49.6 nA at tt_3v3_27, and code 32 is centred by one
+more unit that always sinks from FT1. The 63 units give a range of about
+plus and minus 3 mV at the output, against the plus and minus 6 mV of the
+trim plan, because the DAC's current is referred to the input through the
+input transconductance, which rose with the balanced PMOS pair. The offset before trim has a standard deviation of about
+0.4 mV, so plus and minus 3 mV is more than seven standard deviations.

@@ -109,25 +109,41 @@ stands in signoff/pending, which CI prints.
 ## 4 Sizing
 
 The sizes come from fast simulated annealing refined by trust-constr
-(`make size`, davit/size.py). The space has 13 grid variables (finger counts,
-current ratios, lengths from lists, capacitor sides on a 0.5 um grid), whose
-lower bounds are the matching floors. The annealer draws Cauchy steps at
-temperature T0/k in grid units and maps each draw onto the grid before it is
-simulated. Its best point is refined by scipy's trust-constr in grid-step
-coordinates with one-step finite differences, rounded to the grid, and then
-simulated at all five corners and over the 30 tracking seeds. It is written
-into the schematics only if it holds there. The cost runs the project's own
-benches in ngspice at the four slow and fast corners and weighs PSRR, DC
-gain, bandwidth and phase margin, settling, supply current, the summing
-stacks' saturation margin, tracking error and its spread over six mismatch
-samples. Every evaluation is a line of sizing/history.csv, and the accepted
-point is in sizing/sizes.json.
+(`make size`, davit/size.py). The space has 13 variables (finger counts,
+current ratios, resistor lengths and the Miller capacitor side), whose lower
+bounds are the matching floors. The cost runs the project's own benches in
+ngspice at the four slow and fast corners. It weighs DC gain, phase and gain
+margin, bandwidth, PSRR, settling, supply current, the summing stacks'
+saturation margin and tracking error, adds a penalty for each missed limit,
+and adds the tracking error of six mismatch samples at ff_3v6_85 and
+ss_3v0_85 that the acceptance does not use. The limits are read from
+signoff/davit_rail.limits.toml.
+
+The annealer draws one step for all variables together from an isotropic
+multivariate Cauchy distribution, scales each axis to its own grid, reflects
+the draw at the grid ends and rounds it onto the grid. Its temperature is
+T0/k, where k counts every candidate drawn, and each candidate of a batch of
+parallel evaluations gets its own Metropolis test. The best point is then
+refined by scipy's trust-constr. The refinement simulates the relaxed sizes
+themselves (resistor lengths and the capacitor side between grid values,
+finger counts held at their rounded values), takes central differences of
+one grid step, and passes every corner's margin to each limit as an
+inequality constraint. Its result is rounded to the grid and simulated at
+the five corners and over the 30 tracking seeds at tt_3v3_27, ff_3v6_85 and
+ss_3v0_85. The first candidate that holds everywhere is written into the
+schematics, the refined point first and then the annealer's best points.
+
+Every evaluation is a line of sizing/history.csv, each run a line of
+sizing/runs.csv (evaluations to the first point that meets every row, best
+cost after 50, 100 and 200 evaluations, wall time of each phase), and the
+accepted point is in sizing/sizes.json. `make size` runs 200 annealing
+evaluations and five trust-constr iterations, about an hour on eight cores.
 
 The method follows "Simulated Annealing to Improve Analog Integrated Circuit
 Design: Trade-Offs and Implementation Issues" (Severo et al., section 2) for
 the annealer and "A Random and Pseudo-Gradient Approach for Analog Circuit
 Sizing with Non-Uniformly Discretized Parameters" (Pehl et al., section III)
-for the gradient on a grid.
+for the differences on a grid.
 
 ## 5 Repository
 
