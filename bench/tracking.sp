@@ -29,6 +29,7 @@ CLOAD  out   0     5p
 .save @n.xdut.xsumming.xmd2.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmd2.nsg13_hv_nmos[vdss]
 .save @n.xdut.xsumming.xmm1.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmm1.nsg13_hv_nmos[vdss]
 .save @n.xdut.xsumming.xmm2.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmm2.nsg13_hv_nmos[vdss]
+.save @n.xdut.xinput.xmn1.nsg13_hv_nmos[gm] @n.xdut.xinput.xmp1.nsg13_hv_pmos[gm]
 .save @n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids] @n.xdut.xoutput.xmno.nsg13_hv_nmos[ids]
 .save @n.xdut.xoutput.xmfp.nsg13_hv_pmos[ids] @n.xdut.xoutput.xmfn.nsg13_hv_nmos[ids]
 .save @n.xdut.xsumming.xmfp.nsg13_hv_pmos[ids] @n.xdut.xsumming.xmfn.nsg13_hv_nmos[ids]
@@ -78,6 +79,15 @@ if room < margin
 end
 let headroom_mv = 1000*margin
 print tracking_mv headroom_mv
+
+* Input transconductance with one pair alone
+* Only the PMOS pair conducts at 0.2 V and only the NMOS pair at VDD - 0.2 V.
+let last = length(v(inp)) - 1
+let gm_p_only_us = 1e6*@n.xdut.xinput.xmp1.nsg13_hv_pmos[gm][0]
+let gm_n_only_us = 1e6*@n.xdut.xinput.xmn1.nsg13_hv_nmos[gm][last]
+let gm_larger = (gm_p_only_us + gm_n_only_us + abs(gm_p_only_us - gm_n_only_us))/2
+let gm_spread_pct = 100*abs(gm_p_only_us - gm_n_only_us)/gm_larger
+print gm_p_only_us gm_n_only_us gm_spread_pct
 
 * Class-AB currents with the load
 let source = abs(@n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids])

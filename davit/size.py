@@ -123,7 +123,7 @@ COST_BENCHES = (("openloop", {}), ("loop", {"level": 0.5}), ("psrr", {}), ("trac
 
 # Design targets and the specification's limits, per corner
 TARGETS = {"gain_db": 90, "pm_deg": 62, "gm_db": 13, "psrr_db": 42, "settling_ns": 220, "iq_ma": 0.75,
-           "headroom_mv": 50, "tracking_mv": 1.5}
+           "headroom_mv": 50, "tracking_mv": 1.5, "gm_spread_pct": 10, "iq_out_ratio": 1.8}
 LIMITS = {"gain_db":     limits.limit("dc_gain"),
           "pm_deg":      limits.limit("phase_margin"),
           "psrr_db":     max(limits.limit("psrr_vdd"), limits.limit("psrr_gnd")),
@@ -131,7 +131,8 @@ LIMITS = {"gain_db":     limits.limit("dc_gain"),
           "iq_ma":       limits.limit("quiescent_current"),
           "tracking_mv": limits.limit("tracking_error"),
           "gm_db":       limits.limit("gain_margin"),
-          "headroom_mv": limits.limit("summing_headroom")}
+          "headroom_mv": limits.limit("summing_headroom"),
+          "gm_spread_pct": limits.limit("input_gm_balance")}
 MISSED = 10.0
 # Tracking over mismatch at the hot corners, three samples each, kept apart from the acceptance seeds
 MISMATCH_JOBS = (("ff_3v6_85", 101), ("ff_3v6_85", 102), ("ff_3v6_85", 103),
@@ -155,6 +156,9 @@ def corner_cost(figures):
     cost += 0.02 * max(0.0, TARGETS["headroom_mv"] - figures["headroom_mv"])
     cost += figures["tracking_mv"] + 2 * max(0.0, figures["tracking_mv"] - TARGETS["tracking_mv"])
     cost += 1.0 * max(0.0, TARGETS["gm_db"] - figures["gm_db"])
+    cost += 0.2 * max(0.0, figures["gm_spread_pct"] - TARGETS["gm_spread_pct"])
+    # The output current's spread over the range is a row at typical only, so it is no miss here.
+    cost += 2.0 * max(0.0, figures["iq_out_ratio"] - TARGETS["iq_out_ratio"])
     cost -= 0.02 * figures["ugb_mhz"]
     return cost + MISSED * sum(value < 0 for value in corner_margins(figures))
 
@@ -169,7 +173,8 @@ def corner_margins(figures):
             (LIMITS["settling_ns"] - figures["settling_ns"]) / LIMITS["settling_ns"],
             (LIMITS["iq_ma"] - figures["iq_ma"]) / LIMITS["iq_ma"],
             (LIMITS["tracking_mv"] - figures["tracking_mv"]) / LIMITS["tracking_mv"],
-            (figures["headroom_mv"] - LIMITS["headroom_mv"]) / 100]
+            (figures["headroom_mv"] - LIMITS["headroom_mv"]) / 100,
+            (LIMITS["gm_spread_pct"] - figures["gm_spread_pct"]) / LIMITS["gm_spread_pct"]]
 
 
 def margins(figures):
@@ -193,7 +198,7 @@ def measure(job):
     for name, params in COST_BENCHES:
         figures.update(benches.run(name, top, corner, folder, params=params))
     wanted = ("gain_db", "pm_deg", "gm_db", "ugb_mhz", "psrr_vdd_db", "psrr_gnd_db", "settling_ns", "overshoot_pct",
-              "tracking_mv", "headroom_mv", "iq_ma")
+              "tracking_mv", "headroom_mv", "gm_spread_pct", "iq_out_ratio", "iq_ma")
     return {key: figures[key] for key in wanted}
 
 
@@ -263,7 +268,8 @@ def acceptance_jobs(point):
 
 # Rows held by each acceptance bench, and by a seeded tracking run
 ACCEPT_ROWS = {"openloop": ("dc_gain",), "psrr": ("psrr_vdd", "psrr_gnd"),
-               "tracking": ("tracking_error", "summing_headroom"), "function": ("buffer_function",),
+               "tracking": ("tracking_error", "summing_headroom", "input_gm_balance", "output_quiescent_ratio",
+                            "output_least_current"), "function": ("buffer_function",),
                "loop": ("phase_margin", "gain_margin"), "settling": ("settling",), "quiescent": ("quiescent_current",)}
 SEEDED_ROWS = {"tt_3v3_27": ("tracking_error_mismatch",), "ff_3v6_85": ("tracking_error_mismatch_corners",),
                "ss_3v0_85": ("tracking_error_mismatch_corners",)}
@@ -279,6 +285,7 @@ def check(point, pool):
         corner, name, seed = job[2], job[3], job[5]
         key = f"{corner} seed{seed}" if seed else corner
         rows = [limits.row(row) for row in (SEEDED_ROWS[corner] if seed else ACCEPT_ROWS[name])]
+        rows = [row for row in rows if row.corners is None or corner in row.corners]
         held = "error" not in values and all(row.holds(values[row.measure]) for row in rows)
         verdicts[key] = verdicts.get(key, True) and bool(held)
         for row in rows:

@@ -404,6 +404,34 @@ def test_floating_pair_least_currents(tmp_path, sign):
         assert figures[f"{name}_min_ua"] == pytest.approx(1e6 * least, rel=1e-3)
 
 
+def diode_gm_us(folder, kind, current):
+    """Transconductance in uS of the stand-in's 10u/1u diode at a current, from an operating point."""
+    device = "n" if kind == "nmos" else "p"
+    ends = "d 0" if kind == "nmos" else "d vdd"
+    feed = f"I1 vdd d {current}" if kind == "nmos" else f"I1 d 0 {current}"
+    lines = ["* diode transconductance", corners.header(CORNER).rstrip(), f"VDD vdd 0 {VDD}", feed,
+             f"x{device} d d {ends.split()[1]} {ends.split()[1]} sg13_hv_{kind} w=10u l=1u ng=1",
+             ".control", "op", f"let gm_us = 1e6*@n.x{device}.nsg13_hv_{kind}[gm]", "print gm_us", ".endc", ".end"]
+    return ngspice.run("\n".join(lines) + "\n", folder, "diode")["gm_us"]
+
+
+# Each pair's current falls from 40 uA at its own rail end to 1 uA at the
+# other, so a bench that read either pair at the wrong end would see about a
+# sixth of its transconductance. The PMOS pair is the larger in one case and
+# the smaller in the other.
+@pytest.mark.parametrize("p_only, n_only", [(40e-6, 10e-6), (8e-6, 30e-6)])
+def test_input_transconductance_spread(tmp_path, p_only, n_only):
+    gm_p = diode_gm_us(tmp_path / "p", "pmos", p_only)
+    gm_n = diode_gm_us(tmp_path / "n", "nmos", n_only)
+    assert gm_p != pytest.approx(gm_n, rel=0.2)
+
+    params = {"pair_p_low": p_only, "pair_p_high": 1e-6, "pair_n_low": 1e-6, "pair_n_high": n_only}
+    figures = bench("tracking", "tracking", tmp_path / "bench", **params)
+    assert figures["gm_p_only_us"] == pytest.approx(gm_p, rel=1e-3)
+    assert figures["gm_n_only_us"] == pytest.approx(gm_n, rel=1e-3)
+    assert figures["gm_spread_pct"] == pytest.approx(100 * abs(gm_p - gm_n) / max(gm_p, gm_n), rel=1e-3)
+
+
 # ---------------------------------------------------------------------------
 # Noise
 # ---------------------------------------------------------------------------

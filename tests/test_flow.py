@@ -18,7 +18,8 @@ XMN10 FT2 INP TN VSS sg13_hv_nmos w=100u l=4u ng=10 m=1
 """
 
 AT_TARGET = {"gain_db": 90, "pm_deg": 62, "gm_db": 13, "ugb_mhz": 10, "psrr_vdd_db": 42, "psrr_gnd_db": 42,
-             "settling_ns": 200, "iq_ma": 0.7, "headroom_mv": 50, "tracking_mv": 1.0}
+             "settling_ns": 200, "iq_ma": 0.7, "headroom_mv": 50, "tracking_mv": 1.0, "gm_spread_pct": 10,
+             "iq_out_ratio": 1.5}
 
 
 # ---------------------------------------------------------------------------
@@ -120,6 +121,9 @@ def test_cost_at_the_targets():
     ("headroom_mv",  0,     1.0),
     ("tracking_mv",  2.5,   1.5 + 2.0 + size.MISSED),
     ("settling_ns",  320,   1.2 + 5.0 + size.MISSED),
+    ("gm_spread_pct", 15,   1.0),
+    ("gm_spread_pct", 25,   3.0 + size.MISSED),
+    ("iq_out_ratio", 2.3,   1.0),
 ])
 def test_cost_grows_as_a_figure_falls_short(figure, value, extra):
     figures = dict(AT_TARGET, **{figure: value})

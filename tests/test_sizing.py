@@ -472,7 +472,7 @@ def test_missing_or_garbled_configuration_fails(tmp_path):
 
 def test_sizing_flow_reads_the_locked_limits():
     assert size.LIMITS == {"gain_db": 80, "pm_deg": 55, "psrr_db": 36, "settling_ns": 300, "iq_ma": 0.9,
-                           "tracking_mv": 2, "gm_db": 10, "headroom_mv": 0}
+                           "tracking_mv": 2, "gm_db": 10, "headroom_mv": 0, "gm_spread_pct": 20}
 
 
 class Pool:
@@ -486,7 +486,8 @@ class Pool:
 
 
 PRINTED = {"openloop": {"gain_db": 95.0}, "psrr": {"psrr_vdd_db": 45.0, "psrr_gnd_db": 44.0},
-           "tracking": {"tracking_mv": 1.2, "headroom_mv": 80.0}, "function": {"error_mv": 1.0},
+           "tracking": {"tracking_mv": 1.2, "headroom_mv": 80.0, "gm_spread_pct": 8.0,
+                        "iq_out_ratio": 1.5, "iout_low_ua": 60.0}, "function": {"error_mv": 1.0},
            "loop": {"pm_deg": 61.0, "gm_db": 14.0, "ugb_mhz": 9.0}, "settling": {"settling_ns": 200.0}, "quiescent": {"iq_ma": 0.7}}
 
 
@@ -501,6 +502,9 @@ def test_acceptance_check_picks_the_worst_level(low_level):
             found["tracking_mv"] = 1.9 if corner == "tt_3v3_27" else 1.3
         if name == "tracking" and seed == 9 and corner == "ss_3v0_85":
             found["tracking_mv"] = 2.3
+        # The output current's spread is a row at typical only.
+        if name == "tracking" and not seed and corner in ("ff_3v6_85", "tt_3v3_27"):
+            found["iq_out_ratio"] = 2.4 if corner == "ff_3v6_85" else 1.9
         return found
 
     verdicts, worst = size.check(dict(size.START), Pool(figures))
@@ -512,4 +516,6 @@ def test_acceptance_check_picks_the_worst_level(low_level):
     assert worst["tracking_mv@tt_3v3_27 mismatch"] == 1.9
     assert worst["tracking_mv@ss_3v0_85 mismatch"] == 2.3
     assert worst["tracking_mv@ff_3v6_85 mismatch"] == 1.3
+    assert worst["iq_out_ratio@tt_3v3_27"] == 1.9
+    assert "iq_out_ratio@ff_3v6_85" not in worst
     assert worst["psrr_gnd_db@ss_3v0_85"] == 44.0

@@ -7,6 +7,7 @@
 .param iq_mid=150u iq_bow=0.5 cut_p=0.2 cut_n=0.1
 .param float_p=40u float_p_slope=10u float_n=45u float_n_slope=-10u
 .param replica_p=35u replica_p_slope=5u replica_n=30u replica_n_slope=-5u
+.param pair_n_low=1u pair_n_high=40u pair_p_low=40u pair_p_high=1u
 
 * Input level from -1 at 0.2 V to 1 at VDD - 0.2 V
 .func swing(vin, vsupply) {(vin - vsupply/2)/(vsupply/2 - 0.2)}
@@ -46,6 +47,16 @@ BFN    VDD   dfn   I = {replica_n} + {replica_n_slope}*swing(v(INP,VSS), v(VDD,V
 .ends standin_summing
 
 * ---------------------------------------------------------------------------
+* Input pairs, one diode-connected device each, fed a current linear in the input level
+* ---------------------------------------------------------------------------
+.subckt standin_input VDD VSS INP
+xmn1   dn    dn    VSS   VSS   sg13_hv_nmos w=10u l=1u ng=1
+xmp1   dp    dp    VDD   VDD   sg13_hv_pmos w=10u l=1u ng=1
+BN     VDD   dn    I = {pair_n_low} + ({pair_n_high} - {pair_n_low})*(swing(v(INP,VSS), v(VDD,VSS)) + 1)/2
+BP     dp    VSS   I = {pair_p_low} + ({pair_p_high} - {pair_p_low})*(swing(v(INP,VSS), v(VDD,VSS)) + 1)/2
+.ends standin_input
+
+* ---------------------------------------------------------------------------
 * Output stage, diode-connected devices fed set currents
 * ---------------------------------------------------------------------------
 .subckt standin_output VDD VSS INP LOAD
@@ -72,6 +83,7 @@ BFN    VDD   dfn   I = {float_n} + {float_n_slope}*swing(v(INP,VSS), v(VDD,VSS))
 * ---------------------------------------------------------------------------
 .subckt davit_rail VDD VSS INP INN OUT IBIAS T5 T4 T3 T2 T1 T0
 
+xinput   VDD VSS INP standin_input
 xsumming VDD VSS INP standin_summing
 xoutput  VDD VSS INP load standin_output
 
