@@ -116,12 +116,12 @@ by side at tt_3v3_27 wrote and read the same ngspice output. Every acceptance
 job now has a folder of its own. That run accepted only the starting point,
 which then met every row at the five corners and over the 30 seeds.
 
-8 Sizing run whose sizes are committed
-======================================
+8 Sizing run of the first circuit
+================================
 
 Two later sizing runs were cut off before they ended, one of them after 33
 evaluations when its machine stopped, and left no sizes. The run whose
-history and sizes are committed (`make size` with 200 annealing evaluations
+sizes the first circuit carried (`make size` with 200 annealing evaluations
 and five trust-constr iterations, seed 1, eight workers) took 1849 s for
 the annealing (8 of the 200 evaluations failed to simulate and were costed
 as misses), 130 s for the refinement (38 evaluations) and 15 s for the
@@ -221,3 +221,22 @@ plus and minus 3 mV at the output, against the plus and minus 6 mV of the
 trim plan, because the DAC's current is referred to the input through the
 input transconductance, which rose with the balanced PMOS pair. The offset before trim has a standard deviation of about
 0.4 mV, so plus and minus 3 mV is more than seven standard deviations.
+
+15 First sizing run of the repaired circuit
+==========================================
+
+The first `make size` run on the repaired circuit (line 1 of sizing/runs.csv,
+200 annealing evaluations, five trust-constr iterations, seed 1, eight
+workers) took 2628 s for the annealing, 507 s for the refinement (37
+evaluations) and 55 s for the acceptance. The starting point already met
+every row of the cost, the best cost was 7.14 after 50 evaluations, 6.66
+after 100 and 6.61 after 200, and the rounded trust-constr result (6.66) was
+accepted at its first acceptance. `signoff run signoff/davit_rail.toml` on
+those sizes then missed output_quiescent_ratio (2.03 at tt_3v3_27), and an
+operating point of the input pairs at 0.2 V and VDD - 0.2 V showed the
+PMOS-only transconductance 18 % to 25 % below the NMOS-only one (25 PMOS
+fingers against 27 NMOS fingers). Neither figure was in the cost, and the
+annealer had traded the PMOS pair for bandwidth. The tracking bench now
+prints the spread of the two transconductances (row input_gm_balance, at
+most 20 %), and the cost charges it and the output current's spread, and
+the acceptance holds both rows. Those sizes were not kept.

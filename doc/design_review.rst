@@ -13,7 +13,9 @@ The plan was reviewed before any circuit was designed, and again after a
 second reading of the plan and the specification. Each finding is a failing
 case worked by hand. The table gives its severity, the fix that was made, and
 the run or test that covers it. Findings DR-1 to DR-9 come from the first
-review and R2-1 to R2-4 from the second.
+review, R2-1 to R2-4 from the second, and R3-1 to R3-13 from the review of
+the first circuit, whose netlists were read and whose benches were run at
+the corners and over the input range.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +122,94 @@ review and R2-1 to R2-4 from the second.
        phase margin at ff_3v6_m40 with that floor in place.
      - sizing acceptance at five corners and 30 seeds; loop bench at
        ff_3v6_m40
+   * - R3-1
+     - Upper cascode MC1 in triode at ff_3v6_85 while only the PMOS pair
+       conducts. VCP and VCN came from single high-Vgs diodes.
+     - breaks dc_gain near the rails
+     - Wide-swing bias levels that copy the stacks' degeneration drop and
+       current density (design note 9).
+     - project rows summing_headroom and dc_gain_rails (openloop bench at
+       levels 0 and 1)
+   * - R3-2
+     - The bias diodes set 84 % of the output noise, and the bias lines took
+       20 mV to 40 mV kicks in a step.
+     - costs noise and settling
+     - cap_cmim on every bias line, degenerated upper sources and lower
+       mirror, separate tail lines (design note 10).
+     - noise bench; stretch row output_noise
+   * - R3-3
+     - Gain margin of 6.8 dB to 9.1 dB, set by a resonance above the
+       unity-gain frequency.
+     - breaks stability after extraction
+     - Shorter, wider output-branch cascodes, narrower NMOS output device,
+       Miller capacitors scaled with the PMOS pair (design note 11).
+     - loop bench prints gm_db over every phase crossing; project row
+       gain_margin at every corner and level
+   * - R3-4
+     - The settling bench's small step was a 0.51 V step from the low level.
+     - hides ringing
+     - The input rests at the centre for 1 us before the 10 mV step.
+     - settling bench; test of the small step against a slew-limited
+       stand-in
+   * - R3-5
+     - Tracking over mismatch missed at the hot corners. The PMOS-only
+       transconductance was 2.7 times below the both-pair one.
+     - breaks tracking_error_mismatch_corners
+     - PMOS pair at L 1 um and balanced against the NMOS pair, degenerated
+       upper sources, larger mirror area, sizing cost with six hot-corner
+       samples.
+     - tracking_error_mismatch_corners; project row input_gm_balance
+   * - R3-6
+     - The trim procedure did not check the code it kept.
+     - passes a wrong trim
+     - The procedure fails when a kept code away from the ends leaves more
+       than the larger step beside it.
+     - trim tests with the search decision inverted
+   * - R3-7
+     - The sizing flow held its own copies of the limits.
+     - lets the cost drift from the rows
+     - davit/limits.py reads the locked copy and the project rows.
+     - sizing tests of the limits and of the worst pick in both orders
+   * - R3-8
+     - The class-AB floating pair split 17 uA and 65 uA and cut off in the
+       upper part of the range.
+     - costs distortion and settling
+     - Reference stacks as exact fractions of the devices they copy
+       (design note 12).
+     - project rows output_quiescent_ratio and output_least_current;
+       floating and replica least currents in the tracking log
+   * - R3-9
+     - Tests that proved little (an unmatched SimulationError, a stale area
+       floor, a DAC test of its own model).
+     - hides bench failures
+     - Matches on the message, the 240 um2 floor, the DAC cell simulated.
+     - tests/test_benches.py, tests/test_flow.py, tests/test_trim.py
+   * - R3-10
+     - The DAC was not centred at code 32, and its unit was stated as 43 nA.
+     - offsets the trim range
+     - A centring unit always sinks from FT1, and the generated schematic
+       gives 63 separate units (design note 14).
+     - trim tests of the DAC cell at codes 0, 31, 32, 33 and 63
+   * - R3-11
+     - The annealer drew a Cauchy step per axis on one shared scale, clipped
+       at the grid ends, and counted batches as temperature steps.
+     - weakens the sizing technique
+     - Joint isotropic Cauchy step, scaled per variable, reflected at the
+       ends, k counted per candidate.
+     - annealer tests in tests/test_sizing.py; sizing/runs.csv
+   * - R3-12
+     - The refinement simulated grid points only and stalled in one cell.
+     - weakens the sizing technique
+     - Relaxed sizes simulated, central one-step differences, the rows as
+       trust-constr constraints, rounded result accepted.
+     - refinement tests; sizing/history.csv and sizing/runs.csv
+   * - R3-13
+     - `make` wrote only the netlists, and `make typical` left the tracking
+       row unmeasured.
+     - breaks the first use
+     - `all` is the default goal, and the tracking and function benches
+       give their figures as printed.
+     - both README commands on a fresh clone with an empty HOME
 
 2 Figures of the second review's cases
 ======================================

@@ -19,7 +19,7 @@ C {opin.sym} -480 -20 0 0 {name=p8 lab=FT2}
 C {opin.sym} -480 20 0 0 {name=p9 lab=FB1}
 C {opin.sym} -480 60 0 0 {name=p10 lab=FB2}
 T {NMOS pair} 0 -420 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 80 -280 0 0 {name=MNT l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 -280 0 0 {name=MNT l=2u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -280 0 0 {name=p11 sig_type=std_logic lab=VBN}
 N 100 -310 100 -340 {lab=TN}
 C {lab_pin.sym} 100 -340 0 1 {name=p12 sig_type=std_logic lab=TN}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 100 -220 0 1 {name=p13 sig_type=std_logic lab=VSS}
 N 100 -280 200 -280 {lab=VSS}
 C {lab_pin.sym} 200 -280 0 1 {name=p14 sig_type=std_logic lab=VSS}
 T {NMOS tail, tail_ratio x VBN diode, 80 uA floor} 10 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -280 0 0 {name=MN1 l=2u w=270u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -280 0 0 {name=MN1 l=2u w=230u ng=23 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -280 0 0 {name=p15 sig_type=std_logic lab=INN}
 N 420 -310 420 -340 {lab=FT1}
 C {lab_pin.sym} 420 -340 0 1 {name=p16 sig_type=std_logic lab=FT1}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 420 -220 0 1 {name=p17 sig_type=std_logic lab=TN}
 N 420 -280 520 -280 {lab=VSS}
 C {lab_pin.sym} 520 -280 0 1 {name=p18 sig_type=std_logic lab=VSS}
 T {NMOS pair, WL 400 um2 matching floor} 330 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 -280 0 0 {name=MN2 l=2u w=270u ng=27 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -280 0 0 {name=MN2 l=2u w=230u ng=23 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 0 {name=p19 sig_type=std_logic lab=INP}
 N 740 -310 740 -340 {lab=FT2}
 C {lab_pin.sym} 740 -340 0 1 {name=p20 sig_type=std_logic lab=FT2}
@@ -47,7 +47,7 @@ N 740 -280 840 -280 {lab=VSS}
 C {lab_pin.sym} 840 -280 0 1 {name=p22 sig_type=std_logic lab=VSS}
 T {NMOS pair, WL 400 um2 matching floor} 650 -200 0 0 0.25 0.25 {}
 T {PMOS pair} 0 0 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 140 0 0 {name=MPT l=4u w=160u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 140 0 0 {name=MPT l=4u w=180u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 140 0 0 {name=p23 sig_type=std_logic lab=VBP}
 N 100 110 100 80 {lab=VDD}
 C {lab_pin.sym} 100 80 0 1 {name=p24 sig_type=std_logic lab=VDD}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 100 200 0 1 {name=p25 sig_type=std_logic lab=TP}
 N 100 140 200 140 {lab=VDD}
 C {lab_pin.sym} 200 140 0 1 {name=p26 sig_type=std_logic lab=VDD}
 T {PMOS tail, tail_ratio x VBP diode, 80 uA floor} 10 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 140 0 0 {name=MP1 l=1u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 140 0 0 {name=MP1 l=1u w=370u ng=37 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 140 0 0 {name=p27 sig_type=std_logic lab=INN}
 N 420 110 420 80 {lab=TP}
 C {lab_pin.sym} 420 80 0 1 {name=p28 sig_type=std_logic lab=TP}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 420 200 0 1 {name=p29 sig_type=std_logic lab=FB1}
 N 420 140 520 140 {lab=TP}
 C {lab_pin.sym} 520 140 0 1 {name=p30 sig_type=std_logic lab=TP}
 T {PMOS pair, L 1u, gm near NMOS pair, WL 240 um2 floor} 330 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 140 0 0 {name=MP2 l=1u w=250u ng=25 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 140 0 0 {name=MP2 l=1u w=370u ng=37 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 140 0 0 {name=p31 sig_type=std_logic lab=INP}
 N 740 110 740 80 {lab=TP}
 C {lab_pin.sym} 740 80 0 1 {name=p32 sig_type=std_logic lab=TP}

@@ -20,7 +20,7 @@ C {ipin.sym} -480 20 0 0 {name=p9 lab=VBN}
 C {opin.sym} -480 60 0 0 {name=p10 lab=VABP}
 C {opin.sym} -480 100 0 0 {name=p11 lab=VABN}
 T {Class-AB control pair and output devices} 0 -420 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 -280 0 0 {name=MFP l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 -280 0 0 {name=MFP l=0.5u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -280 0 0 {name=p12 sig_type=std_logic lab=VABP}
 N 100 -310 100 -340 {lab=GN}
 C {lab_pin.sym} 100 -340 0 1 {name=p13 sig_type=std_logic lab=GN}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 420 -220 0 1 {name=p18 sig_type=std_logic lab=GN}
 N 420 -280 520 -280 {lab=VSS}
 C {lab_pin.sym} 520 -280 0 1 {name=p19 sig_type=std_logic lab=VSS}
 T {class-AB pair, 40 uA, four times MNR2} 330 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -280 0 0 {name=MPO l=0.45u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -280 0 0 {name=MPO l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 0 {name=p20 sig_type=std_logic lab=GP}
 N 740 -310 740 -340 {lab=VDD}
 C {lab_pin.sym} 740 -340 0 1 {name=p21 sig_type=std_logic lab=VDD}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 740 -220 0 1 {name=p22 sig_type=std_logic lab=OUT}
 N 740 -280 840 -280 {lab=VDD}
 C {lab_pin.sym} 840 -280 0 1 {name=p23 sig_type=std_logic lab=VDD}
 T {output PMOS, 16 times MPR1} 650 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -280 0 0 {name=MNO l=0.45u w=70u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -280 0 0 {name=MNO l=0.45u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=p24 sig_type=std_logic lab=GN}
 N 1060 -310 1060 -340 {lab=OUT}
 C {lab_pin.sym} 1060 -340 0 1 {name=p25 sig_type=std_logic lab=OUT}
@@ -57,7 +57,7 @@ N 1060 -280 1160 -280 {lab=VSS}
 C {lab_pin.sym} 1160 -280 0 1 {name=p27 sig_type=std_logic lab=VSS}
 T {output NMOS, 16 times MNR1, GN near Y1} 970 -200 0 0 0.25 0.25 {}
 T {Class-AB reference stacks, 10 uA each, scaled copies} 0 -20 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 120 0 0 {name=MPR1 l=0.45u w=7.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 120 0 0 {name=MPR1 l=0.45u w=6.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 120 0 0 {name=p28 sig_type=std_logic lab=PA}
 N 100 90 100 60 {lab=VDD}
 C {lab_pin.sym} 100 60 0 1 {name=p29 sig_type=std_logic lab=VDD}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 100 180 0 1 {name=p30 sig_type=std_logic lab=PA}
 N 100 120 200 120 {lab=VDD}
 C {lab_pin.sym} 200 120 0 1 {name=p31 sig_type=std_logic lab=VDD}
 T {copy of MPO at 1/16} 10 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 120 0 0 {name=MPR2 l=0.5u w=7.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 120 0 0 {name=MPR2 l=0.5u w=11.25u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 120 0 0 {name=p32 sig_type=std_logic lab=VABP}
 N 420 90 420 60 {lab=PA}
 C {lab_pin.sym} 420 60 0 1 {name=p33 sig_type=std_logic lab=PA}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 740 180 0 1 {name=p38 sig_type=std_logic lab=VSS}
 N 740 120 840 120 {lab=VSS}
 C {lab_pin.sym} 840 120 0 1 {name=p39 sig_type=std_logic lab=VSS}
 T {stack sink, 10 uA, VBN copy} 650 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 120 0 0 {name=MNR1 l=0.45u w=4.375u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 120 0 0 {name=MNR1 l=0.45u w=3.125u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 0 {name=p40 sig_type=std_logic lab=NA}
 N 1060 90 1060 60 {lab=NA}
 C {lab_pin.sym} 1060 60 0 1 {name=p41 sig_type=std_logic lab=NA}
@@ -112,25 +112,25 @@ N 1700 120 1800 120 {lab=VDD}
 C {lab_pin.sym} 1800 120 0 1 {name=p51 sig_type=std_logic lab=VDD}
 T {stack source, 10 uA, VBP copy} 1610 200 0 0 0.25 0.25 {}
 T {Cascoded Miller compensation} 0 380 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cmim.sym} 80 520 0 0 {name=C1 model=cap_cmim w=61.5u l=61.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 520 0 0 {name=C1 model=cap_cmim w=62.5u l=62.5u m=1 spiceprefix=X}
 N 80 490 80 460 {lab=OUT}
 C {lab_pin.sym} 80 460 0 1 {name=p52 sig_type=std_logic lab=OUT}
 N 80 550 80 580 {lab=C1}
 C {lab_pin.sym} 80 580 0 1 {name=p53 sig_type=std_logic lab=C1}
 T {Miller cap to FT2, side sets bandwidth} 10 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 400 520 0 0 {name=RZ1 w=1u l=31u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 520 0 0 {name=RZ1 w=1u l=34u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 400 490 400 460 {lab=C1}
 C {lab_pin.sym} 400 460 0 1 {name=p54 sig_type=std_logic lab=C1}
 N 400 550 400 580 {lab=FT2}
 C {lab_pin.sym} 400 580 0 1 {name=p55 sig_type=std_logic lab=FT2}
 T {rsil zero resistor, length from sizing} 330 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 720 520 0 0 {name=C2 model=cap_cmim w=61.5u l=61.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 520 0 0 {name=C2 model=cap_cmim w=62.5u l=62.5u m=1 spiceprefix=X}
 N 720 490 720 460 {lab=OUT}
 C {lab_pin.sym} 720 460 0 1 {name=p56 sig_type=std_logic lab=OUT}
 N 720 550 720 580 {lab=C2}
 C {lab_pin.sym} 720 580 0 1 {name=p57 sig_type=std_logic lab=C2}
 T {Miller cap to FB2, side sets bandwidth} 650 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1040 520 0 0 {name=RZ2 w=1u l=31u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1040 520 0 0 {name=RZ2 w=1u l=34u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 1040 490 1040 460 {lab=C2}
 C {lab_pin.sym} 1040 460 0 1 {name=p58 sig_type=std_logic lab=C2}
 N 1040 550 1040 580 {lab=FB2}

@@ -41,19 +41,19 @@ C {lab_pin.sym} 420 -220 0 1 {name=p21 sig_type=std_logic lab=FT2}
 N 420 -280 520 -280 {lab=VDD}
 C {lab_pin.sym} 520 -280 0 1 {name=p22 sig_type=std_logic lab=VDD}
 T {upper source, 1.2 tails plus DAC, L 4u matching} 330 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 720 -280 0 0 {name=RS1 w=12u l=29u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 -280 0 0 {name=RS1 w=12u l=27u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 720 -310 720 -340 {lab=VDD}
 C {lab_pin.sym} 720 -340 0 1 {name=p23 sig_type=std_logic lab=VDD}
 N 720 -250 720 -220 {lab=T1}
 C {lab_pin.sym} 720 -220 0 1 {name=p24 sig_type=std_logic lab=T1}
 T {rppd degeneration, cuts noise and mismatch} 650 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 -280 0 0 {name=RS2 w=12u l=29u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 -280 0 0 {name=RS2 w=12u l=27u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1040 -310 1040 -340 {lab=VDD}
 C {lab_pin.sym} 1040 -340 0 1 {name=p25 sig_type=std_logic lab=VDD}
 N 1040 -250 1040 -220 {lab=T2}
 C {lab_pin.sym} 1040 -220 0 1 {name=p26 sig_type=std_logic lab=T2}
 T {rppd degeneration, cuts noise and mismatch} 970 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -280 0 0 {name=MC1 l=0.5u w=130u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -280 0 0 {name=MC1 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 -280 0 0 {name=p27 sig_type=std_logic lab=VCP}
 N 1380 -310 1380 -340 {lab=FT1}
 C {lab_pin.sym} 1380 -340 0 1 {name=p28 sig_type=std_logic lab=FT1}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1380 -220 0 1 {name=p29 sig_type=std_logic lab=X1}
 N 1380 -280 1480 -280 {lab=VDD}
 C {lab_pin.sym} 1480 -280 0 1 {name=p30 sig_type=std_logic lab=VDD}
 T {upper cascode, short L, low Vdsat for GP} 1290 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -280 0 0 {name=MC2 l=0.5u w=130u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 -280 0 0 {name=MC2 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 -280 0 0 {name=p31 sig_type=std_logic lab=VCP}
 N 1700 -310 1700 -340 {lab=FT2}
 C {lab_pin.sym} 1700 -340 0 1 {name=p32 sig_type=std_logic lab=FT2}
@@ -72,7 +72,7 @@ N 1700 -280 1800 -280 {lab=VDD}
 C {lab_pin.sym} 1800 -280 0 1 {name=p34 sig_type=std_logic lab=VDD}
 T {upper cascode, short L, low Vdsat for GP} 1610 -200 0 0 0.25 0.25 {}
 T {Floating source, branch 1} 0 -20 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 120 0 0 {name=MFP l=0.5u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 120 0 0 {name=MFP l=0.5u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 120 0 0 {name=p35 sig_type=std_logic lab=VABP}
 N 100 90 100 60 {lab=Y1}
 C {lab_pin.sym} 100 60 0 1 {name=p36 sig_type=std_logic lab=Y1}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 420 580 0 1 {name=p49 sig_type=std_logic lab=FB2}
 N 420 520 520 520 {lab=VSS}
 C {lab_pin.sym} 520 520 0 1 {name=p50 sig_type=std_logic lab=VSS}
 T {lower cascode, short L for GN headroom} 330 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 520 0 0 {name=MM1 l=4u w=510u ng=51 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 520 0 0 {name=MM1 l=4u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 520 0 0 {name=p51 sig_type=std_logic lab=Y1}
 N 740 490 740 460 {lab=FB1}
 C {lab_pin.sym} 740 460 0 1 {name=p52 sig_type=std_logic lab=FB1}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 740 580 0 1 {name=p53 sig_type=std_logic lab=S1}
 N 740 520 840 520 {lab=VSS}
 C {lab_pin.sym} 840 520 0 1 {name=p54 sig_type=std_logic lab=VSS}
 T {mirror, L 4u, area for tracking} 650 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 520 0 0 {name=MM2 l=4u w=510u ng=51 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 520 0 0 {name=MM2 l=4u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 520 0 0 {name=p55 sig_type=std_logic lab=Y1}
 N 1060 490 1060 460 {lab=FB2}
 C {lab_pin.sym} 1060 460 0 1 {name=p56 sig_type=std_logic lab=FB2}
@@ -127,13 +127,13 @@ C {lab_pin.sym} 1060 580 0 1 {name=p57 sig_type=std_logic lab=S2}
 N 1060 520 1160 520 {lab=VSS}
 C {lab_pin.sym} 1160 520 0 1 {name=p58 sig_type=std_logic lab=VSS}
 T {mirror, L 4u, area for tracking} 970 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1360 520 0 0 {name=R1 w=12u l=18u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 520 0 0 {name=R1 w=12u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1360 490 1360 460 {lab=S1}
 C {lab_pin.sym} 1360 460 0 1 {name=p59 sig_type=std_logic lab=S1}
 N 1360 550 1360 580 {lab=VSS}
 C {lab_pin.sym} 1360 580 0 1 {name=p60 sig_type=std_logic lab=VSS}
 T {rppd degeneration, 12u wide for matching} 1290 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1680 520 0 0 {name=R2 w=12u l=18u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 520 0 0 {name=R2 w=12u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1680 490 1680 460 {lab=S2}
 C {lab_pin.sym} 1680 460 0 1 {name=p61 sig_type=std_logic lab=S2}
 N 1680 550 1680 580 {lab=VSS}
