@@ -13,6 +13,8 @@ from davit.anneal import PENALTY, Evaluator, Result
 
 log = logging.getLogger("davit.sizing")
 
+INSIDE = 0.25
+
 
 # ---------------------------------------------------------------------------
 # One-step differences
@@ -83,7 +85,9 @@ def refine(space, evaluate, start, max_iterations=10, history=None, penalty=PENA
         history.start("gradient")
     free = np.flatnonzero(space.relaxed & (space.upper > 0))
     base = space.coordinates(space.snap(start))
-    base[free] = space.coordinates(start)[free]
+    # The interior-point method cannot step off a bound that is kept
+    # feasible, so a relaxed start at a grid end begins a quarter step inside.
+    base[free] = np.clip(space.coordinates(start)[free], INSIDE, space.upper[free] - INSIDE)
     evaluator = Evaluator(space, evaluate, penalty, point=space.relaxed_point)
     state = {"iteration": 0, "margins": {}}
     gradients = []

@@ -252,6 +252,23 @@ def test_refine_reaches_the_constrained_optimum(tmp_path):
     assert any(point["l"] not in length.values for point in seen)
 
 
+# trust-constr's interior-point method never leaves a start that lies on a
+# bound kept feasible, so a start at the grid's end must still move.
+def test_refine_leaves_a_start_on_the_grid_end(tmp_path):
+    space = sizing_space(relax=True)
+
+    def evaluate(points):
+        return [bench(point) for point in points]
+
+    start = {"w": 1.0, "nf": 3, "l": 0.13}
+    found = refine(space, evaluate, start, history=History(tmp_path / "history.csv", space.names),
+                   constraints=lambda figures: np.array([figures["room"]]))
+    width, length = space.variables[0], space.variables[2]
+    assert width.position(found.solution["w"]) - width.position(1.0) >= 4
+    assert length.position(found.solution["l"]) - length.position(0.13) >= 2
+    assert found.cost < bench(start).cost
+
+
 def test_refine_holds_every_variable_on_the_grid_unless_relaxed():
     space = sizing_space(relax=False)
     seen = []
