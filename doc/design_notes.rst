@@ -240,3 +240,20 @@ annealer had traded the PMOS pair for bandwidth. The tracking bench now
 prints the spread of the two transconductances (row input_gm_balance, at
 most 20 %), and the cost charges it and the output current's spread, and
 the acceptance holds both rows. Those sizes were not kept.
+
+16 Refinement held at a grid end
+================================
+
+The second sizing run (line 2 of sizing/runs.csv) held the transconductance
+balance and the output current's spread in its cost. Its annealing best
+(cost 6.33, lower mirror degeneration at 16 um, the end of its grid) met
+every row at the acceptance and in `signoff run signoff/davit_rail.toml`
+(worst spread of the input transconductances 11.4 % at ff_3v6_85, output
+current spread 1.84 at tt_3v3_27). Its refinement, though, never left the
+start: five trust-constr iterations asked for the same point, and the run
+made one set of differences (eight evaluations). The differences showed
+cheaper points one step away (6.26 with the Miller side 0.5 um smaller).
+trust-constr's interior-point method cannot step off a start that lies on a
+bound kept feasible, as a two-variable test showed. The refinement now
+starts a quarter step inside a grid end, and a sizing test starts it on the
+ends of its grid. Those sizes were not kept.

@@ -121,7 +121,7 @@ C {lab_pin.sym} 420 580 0 1 {name=p54 sig_type=std_logic lab=VBS}
 N 420 520 520 520 {lab=VDD}
 C {lab_pin.sym} 520 520 0 1 {name=p55 sig_type=std_logic lab=VDD}
 T {two MS1 fingers, ratio sets upper current} 330 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 720 520 0 0 {name=RSB w=2u l=54u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 520 0 0 {name=RSB w=2u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 720 490 720 460 {lab=VDD}
 C {lab_pin.sym} 720 460 0 1 {name=p56 sig_type=std_logic lab=VDD}
 N 720 550 720 580 {lab=SB}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 420 980 0 1 {name=p64 sig_type=std_logic lab=VCP}
 N 420 920 520 920 {lab=VDD}
 C {lab_pin.sym} 520 920 0 1 {name=p65 sig_type=std_logic lab=VDD}
 T {MC1 at 1/120 width, Vov sets MS1 margin} 330 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 720 920 0 0 {name=RCB w=2u l=54u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 920 0 0 {name=RCB w=2u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 720 890 720 860 {lab=VDD}
 C {lab_pin.sym} 720 860 0 1 {name=p66 sig_type=std_logic lab=VDD}
 N 720 950 720 980 {lab=SC}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1380 980 0 1 {name=p74 sig_type=std_logic lab=SN}
 N 1380 920 1480 920 {lab=VSS}
 C {lab_pin.sym} 1480 920 0 1 {name=p75 sig_type=std_logic lab=VSS}
 T {MD1 at 1/200 width, Vov sets MM1 margin} 1290 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1680 920 0 0 {name=RNB w=2u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 920 0 0 {name=RNB w=2u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1680 890 1680 860 {lab=SN}
 C {lab_pin.sym} 1680 860 0 1 {name=p76 sig_type=std_logic lab=SN}
 N 1680 950 1680 980 {lab=VSS}

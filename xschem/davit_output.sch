@@ -112,25 +112,25 @@ N 1700 120 1800 120 {lab=VDD}
 C {lab_pin.sym} 1800 120 0 1 {name=p51 sig_type=std_logic lab=VDD}
 T {stack source, 10 uA, VBP copy} 1610 200 0 0 0.25 0.25 {}
 T {Cascoded Miller compensation} 0 380 0 0 0.5 0.5 {}
-C {sg13g2_pr/cap_cmim.sym} 80 520 0 0 {name=C1 model=cap_cmim w=62.5u l=62.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 520 0 0 {name=C1 model=cap_cmim w=61.5u l=61.5u m=1 spiceprefix=X}
 N 80 490 80 460 {lab=OUT}
 C {lab_pin.sym} 80 460 0 1 {name=p52 sig_type=std_logic lab=OUT}
 N 80 550 80 580 {lab=C1}
 C {lab_pin.sym} 80 580 0 1 {name=p53 sig_type=std_logic lab=C1}
 T {Miller cap to FT2, side sets bandwidth} 10 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 400 520 0 0 {name=RZ1 w=1u l=34u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 520 0 0 {name=RZ1 w=1u l=35u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 400 490 400 460 {lab=C1}
 C {lab_pin.sym} 400 460 0 1 {name=p54 sig_type=std_logic lab=C1}
 N 400 550 400 580 {lab=FT2}
 C {lab_pin.sym} 400 580 0 1 {name=p55 sig_type=std_logic lab=FT2}
 T {rsil zero resistor, length from sizing} 330 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 720 520 0 0 {name=C2 model=cap_cmim w=62.5u l=62.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 520 0 0 {name=C2 model=cap_cmim w=61.5u l=61.5u m=1 spiceprefix=X}
 N 720 490 720 460 {lab=OUT}
 C {lab_pin.sym} 720 460 0 1 {name=p56 sig_type=std_logic lab=OUT}
 N 720 550 720 580 {lab=C2}
 C {lab_pin.sym} 720 580 0 1 {name=p57 sig_type=std_logic lab=C2}
 T {Miller cap to FB2, side sets bandwidth} 650 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1040 520 0 0 {name=RZ2 w=1u l=34u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1040 520 0 0 {name=RZ2 w=1u l=35u model=rsil body=VSS spiceprefix=X b=0 m=1}
 N 1040 490 1040 460 {lab=C2}
 C {lab_pin.sym} 1040 460 0 1 {name=p58 sig_type=std_logic lab=C2}
 N 1040 550 1040 580 {lab=FB2}

@@ -41,13 +41,13 @@ C {lab_pin.sym} 420 -220 0 1 {name=p21 sig_type=std_logic lab=FT2}
 N 420 -280 520 -280 {lab=VDD}
 C {lab_pin.sym} 520 -280 0 1 {name=p22 sig_type=std_logic lab=VDD}
 T {upper source, 1.2 tails plus DAC, L 4u matching} 330 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 720 -280 0 0 {name=RS1 w=12u l=27u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 -280 0 0 {name=RS1 w=12u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 720 -310 720 -340 {lab=VDD}
 C {lab_pin.sym} 720 -340 0 1 {name=p23 sig_type=std_logic lab=VDD}
 N 720 -250 720 -220 {lab=T1}
 C {lab_pin.sym} 720 -220 0 1 {name=p24 sig_type=std_logic lab=T1}
 T {rppd degeneration, cuts noise and mismatch} 650 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1040 -280 0 0 {name=RS2 w=12u l=27u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 -280 0 0 {name=RS2 w=12u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1040 -310 1040 -340 {lab=VDD}
 C {lab_pin.sym} 1040 -340 0 1 {name=p25 sig_type=std_logic lab=VDD}
 N 1040 -250 1040 -220 {lab=T2}
@@ -127,13 +127,13 @@ C {lab_pin.sym} 1060 580 0 1 {name=p57 sig_type=std_logic lab=S2}
 N 1060 520 1160 520 {lab=VSS}
 C {lab_pin.sym} 1160 520 0 1 {name=p58 sig_type=std_logic lab=VSS}
 T {mirror, L 4u, area for tracking} 970 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1360 520 0 0 {name=R1 w=12u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 520 0 0 {name=R1 w=12u l=18u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1360 490 1360 460 {lab=S1}
 C {lab_pin.sym} 1360 460 0 1 {name=p59 sig_type=std_logic lab=S1}
 N 1360 550 1360 580 {lab=VSS}
 C {lab_pin.sym} 1360 580 0 1 {name=p60 sig_type=std_logic lab=VSS}
 T {rppd degeneration, 12u wide for matching} 1290 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1680 520 0 0 {name=R2 w=12u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 520 0 0 {name=R2 w=12u l=18u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1680 490 1680 460 {lab=S2}
 C {lab_pin.sym} 1680 460 0 1 {name=p61 sig_type=std_logic lab=S2}
 N 1680 550 1680 580 {lab=VSS}
