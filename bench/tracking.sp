@@ -98,7 +98,17 @@ let float_p_min_ua = 1e6*vecmin(abs(@n.xdut.xoutput.xmfp.nsg13_hv_pmos[ids]))
 let float_n_min_ua = 1e6*vecmin(abs(@n.xdut.xoutput.xmfn.nsg13_hv_nmos[ids]))
 let replica_p_min_ua = 1e6*vecmin(abs(@n.xdut.xsumming.xmfp.nsg13_hv_pmos[ids]))
 let replica_n_min_ua = 1e6*vecmin(abs(@n.xdut.xsumming.xmfn.nsg13_hv_nmos[ids]))
-print iout_low_ua float_p_min_ua float_n_min_ua replica_p_min_ua replica_n_min_ua
+let floating_least_ua = float_p_min_ua
+if float_n_min_ua < floating_least_ua
+  let floating_least_ua = float_n_min_ua
+end
+if replica_p_min_ua < floating_least_ua
+  let floating_least_ua = replica_p_min_ua
+end
+if replica_n_min_ua < floating_least_ua
+  let floating_least_ua = replica_n_min_ua
+end
+print iout_low_ua float_p_min_ua float_n_min_ua replica_p_min_ua replica_n_min_ua floating_least_ua
 
 * Output quiescent current without the load
 * With no load current the output PMOS carries the NMOS's current too.

@@ -398,10 +398,23 @@ def test_floating_pair_least_currents(tmp_path, sign):
     slopes = {"float_p": 10e-6, "float_n": -12e-6, "replica_p": 6e-6, "replica_n": -8e-6}
     params = {**bases, **{f"{name}_slope": sign * slope for name, slope in slopes.items()}}
     figures = bench("tracking", "tracking", tmp_path, **params)
+    leasts = {}
     for name in bases:
         least = min(bases[name] + sign * slopes[name] * swing(level) for level in POINTS)
         assert least == pytest.approx(bases[name] - abs(slopes[name]))
         assert figures[f"{name}_min_ua"] == pytest.approx(1e6 * least, rel=1e-3)
+        leasts[name] = least
+    assert figures["floating_least_ua"] == pytest.approx(1e6 * min(leasts.values()), rel=1e-3)
+
+
+# The least of the four halves is picked whichever device it is.
+@pytest.mark.parametrize("lowest", ["float_p", "float_n", "replica_p", "replica_n"])
+def test_floating_least_current_picks_the_lowest(tmp_path, lowest):
+    bases = {"float_p": 40e-6, "float_n": 45e-6, "replica_p": 35e-6, "replica_n": 30e-6}
+    bases[lowest] = 3e-6
+    params = {**bases, **{f"{name}_slope": 0 for name in bases}}
+    figures = bench("tracking", "tracking", tmp_path, **params)
+    assert figures["floating_least_ua"] == pytest.approx(3.0, rel=1e-3)
 
 
 def diode_gm_us(folder, kind, current):

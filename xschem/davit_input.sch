@@ -27,7 +27,7 @@ N 100 -250 100 -220 {lab=VSS}
 C {lab_pin.sym} 100 -220 0 1 {name=p13 sig_type=std_logic lab=VSS}
 N 100 -280 200 -280 {lab=VSS}
 C {lab_pin.sym} 200 -280 0 1 {name=p14 sig_type=std_logic lab=VSS}
-T {NMOS tail, tail_ratio x VBN diode, 80 uA floor} 10 -200 0 0 0.25 0.25 {}
+T {NMOS tail, tail_ratio x VTN diode, 80 uA floor} 10 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -280 0 0 {name=MN1 l=2u w=230u ng=23 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -280 0 0 {name=p15 sig_type=std_logic lab=INN}
 N 420 -310 420 -340 {lab=FT1}
@@ -55,7 +55,7 @@ N 100 170 100 200 {lab=TP}
 C {lab_pin.sym} 100 200 0 1 {name=p25 sig_type=std_logic lab=TP}
 N 100 140 200 140 {lab=VDD}
 C {lab_pin.sym} 200 140 0 1 {name=p26 sig_type=std_logic lab=VDD}
-T {PMOS tail, tail_ratio x VBP diode, 80 uA floor} 10 220 0 0 0.25 0.25 {}
+T {PMOS tail, tail_ratio x VTP diode, 80 uA floor} 10 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 140 0 0 {name=MP1 l=1u w=370u ng=37 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 140 0 0 {name=p27 sig_type=std_logic lab=INN}
 N 420 110 420 80 {lab=TP}
