@@ -192,13 +192,18 @@ reference stacks did not scale with the floating devices. The reference
 devices are now exact fractions of the devices they copy (MPR1 and MNR1 at
 1/16 of the output devices, MPR2 and MNR2 at 1/4 of the floating devices),
 which balances the floating pair to within a few microamperes at mid-supply.
-The replica pair in the summing stage stays unbalanced (about 66 uA and
-17 uA at mid-supply at tt_3v3_27). Its NMOS source is the lower mirror's
-gate, which lies some 60 mV above GN and moves with the branch current as
-the input pairs hand over. A wider replica NMOS (80 um) balanced it at
-mid-supply but went into triode at the high end of the range at the hot
-corners, so the replica keeps its width. Neither of its halves cuts off, and
-the tracking bench prints both halves' least currents.
+The replica pair in the summing stage is not balanced yet. Its NMOS source
+is the lower mirror's gate, which lies some 60 mV above GN and moves with the
+branch current as the input pairs hand over. A wider replica NMOS (80 um)
+balanced it at mid-supply but went into triode at the high end of the range
+at the hot corners, so the replica kept its width. On the committed sizes
+the tracking bench at ff_3v6_85 shows its PMOS half falling from 52 uA at
+mid-supply to 0 uA above about 2.9 V, where only the NMOS pair conducts, and
+the same at ss_3v0_85. Its NMOS half falls to 0.2 uA at ff_3v6_m40. The
+output pair's PMOS half falls to 2.5 uA at ff_3v6_85 with OUT sinking the
+10 kOhm load near VDD - 0.2 V. The project row floating_least_current
+(at least 4 uA, a tenth of the floating devices' current) holds this, and
+stands in signoff/pending until the replica is mended.
 
 13 Output devices near the rails with the load
 ==============================================
@@ -257,3 +262,19 @@ trust-constr's interior-point method cannot step off a start that lies on a
 bound kept feasible, as a two-variable test showed. The refinement now
 starts a quarter step inside a grid end, and a sizing test starts it on the
 ends of its grid. Those sizes were not kept.
+
+17 Sizing run whose sizes are committed
+=======================================
+
+The third sizing run (line 3 of sizing/runs.csv, `make size` with 200
+annealing evaluations and five trust-constr iterations, seed 1, eight
+workers, 56 min 45 s of wall time in all) repeated the second run's annealing
+exactly, as its seed and cost were the same (2813 s, best cost 6.33). The
+refinement then started a quarter step inside the mirror degeneration's grid
+end, made 46 evaluations in 541 s, and lowered the cost to 5.94 (upper
+degeneration 27 um to 20 um, mirror degeneration 16 um to 18 um, Miller side
+62.5 um to 61.5 um, zero resistor 34 um to 35 um). The rounded result held
+at the five corners and over the 90 seeds at its first acceptance (50 s).
+The starting point met every row of the cost, so the first point that met
+every row was evaluation 1, and the best cost was 9.39 after 50 evaluations,
+6.91 after 100 and 6.33 after 200.

@@ -218,12 +218,76 @@ the corners and over the input range.
 the run of the README's table) gave these worst figures:
 
 - R2-1: tracking error over the 30 samples at each one's trimmed code,
-  1.61 mV (sample 6) against 2 mV; at mid-code the same samples gave
-  1.94 mV (sample 15).
-- R2-2: PSRR at 100 kHz with the input at 0.2 V and VDD - 0.2 V, 42.8 dB
-  from VDD and 42.4 dB from ground (ss_3v0_85, input at 0.2 V), against
-  51.4 dB and 50.8 dB at mid-supply, so the rails cost about 8.5 dB.
-- R2-3: start-up with the input at 0.2 V and VDD - 0.2 V, 0.34 us at its
-  slowest (ss_3v0_85, 1 us ramp).
-- R2-4: phase margin 59.0 degrees at ff_3v6_m40 with the mirror at its
-  floor or above (33 fingers).
+  1.40 mV (sample 15) against 2 mV; at mid-code the same samples gave
+  0.92 mV (sample 29).
+- R2-2: PSRR at 100 kHz with the input at 0.2 V and VDD - 0.2 V, 43.7 dB
+  from VDD and 43.2 dB from ground (ss_3v0_85, input at 0.2 V), against
+  49.9 dB and 49.3 dB at mid-supply.
+- R2-3: start-up with the input at 0.2 V and VDD - 0.2 V, 0.96 us at its
+  slowest (ss_3v0_m40, 1 us ramp).
+- R2-4: phase margin 62.1 degrees at ff_3v6_m40 with the mirror above its
+  floor (35 fingers).
+
+3 Figures before and after the repairs
+======================================
+
+The figures before are those of the first circuit's review. The figures
+after come from the same `signoff run` on the committed sizes, except where
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Id
+     - Before
+     - After
+   * - R3-1
+     - headroom_mv -60 mV at ff_3v6_85; loop gain about 75 dB at 1 Hz with
+       the input at 0.2 V there
+     - summing_headroom 35.3 mV at its least (ff_3v6_m40); dc_gain_rails
+       92.4 dB at its least (ff_3v6_85, input at VDD - 0.2 V)
+   * - R3-2
+     - about 170 uV rms at tt_3v3_27, 84 % from the bias cell
+     - output_noise 58.6 uV at tt_3v3_27 and 68.4 uV at ff_3v6_85, so the
+       60 uV stretch row is missed at the two hot corners; the lower
+       mirror's rppd give 13.8 uV of it at tt_3v3_27 (noise bench log)
+   * - R3-3
+     - gain margin 6.8 dB (ss_3v0_85, level 0.5); 12.0 % overshoot on a
+       true 10 mV step at ff_3v6_m40
+     - gain_margin 13.0 dB at its least (ss_3v0_85, level 0.5); phase
+       margin 62.1 degrees; overshoot 8.1 % to 9.2 % at ff_3v6_m40
+   * - R3-4
+     - overshoot_pct 4.3 % at ff_3v6_m40 on a 0.51 V step
+     - 9.2 % at ff_3v6_m40, level 1, on the true 10 mV step, the largest of
+       the 15 settling runs
+   * - R3-5
+     - tracking over mismatch 2.22 mV at ff_3v6_85 and 2.03 mV at
+       ss_3v0_85
+     - 0.99 mV at ff_3v6_85 (sample 29) and 0.92 mV at tt_3v3_27; 1.40 mV
+       at the trimmed code; transconductance spread 11.4 % at its largest
+       (input_gm_balance)
+   * - R3-6
+     - with the search decision inverted, exit 0 with code 62 and 3.37 mV
+     - with the search decision inverted in a copy, `python3 -m davit.trim
+       --corner tt_3v3_27 --seed 3` exits 2 and reports code 1 at
+       -2.90 mV against steps of 0.075 mV (run on the first sizes of the
+       repaired circuit)
+   * - R3-8
+     - floating pair 17 uA and 65 uA at tt_3v3_27; output stage current
+       113 uA to 698 uA over the range
+     - output stage current 120 uA to 221 uA over the range at tt_3v3_27
+       (ratio 1.84); smaller output device at least 72.7 uA with the load;
+       the replica pair's PMOS half cuts off near VDD - 0.2 V at the hot
+       corners, which stands in signoff/pending (floating_least_current)
+   * - R3-10
+     - code 32 with 32 units on FT2 against 31 on FT1
+     - code 32 within 0.05 of a unit of zero in the DAC cell test
+   * - R3-11, R3-12
+     - nothing beat the start until evaluation 108; refinement stayed in
+       one grid cell
+     - sizing/runs.csv, lines 1 to 3, and design notes 15 to 17
+   * - R3-13
+     - `make` wrote only the netlists; `make typical` exited 1
+     - `make` on a fresh clone with an empty HOME printed the table and
+       exited 0

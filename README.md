@@ -56,41 +56,53 @@ The pins of davit_rail are listed below.
 
 The table is spec/table.md of `signoff run signoff/davit_rail.toml`
 (signoff 1.6c), run on 2026-12-25 on the committed sizes of the sizing run in
-Davit-rail design notes, note 8. Figures come from schematic simulation with estimated
-wire loads; nothing is drawn or extracted yet. Worst is over the five corners
-(typical, slow and fast at 3.0 V and 3.6 V, -40 C and 85 C), the levels and
-ramps of each row, and the 30 mismatch samples where a row has them. The run
-ended SIGNOFF OPEN: every row is met on the schematic except the model
-agreement row, which stands in signoff/pending because the Verilog-A model is
-not built yet. The area rows wait for the drawn core. The last four rows are
-the project's own.
+Davit-rail design notes, note 17. Figures come from schematic simulation
+with estimated wire loads; nothing is drawn or extracted yet. Worst is over
+the five corners (typical, slow and fast at 3.0 V and 3.6 V, -40 C and 85 C),
+the levels and ramps of each row, and the 30 mismatch samples where a row
+has them. The run ended SIGNOFF OPEN. Two rows stand in signoff/pending: the
+model agreement row, because the Verilog-A model is not built yet, and the
+project row for the floating pair's least current, because the summing
+stage's replica pair cuts off near a rail (design note 12). The stretch row
+for the output noise is missed at the two hot corners. The area rows wait
+for the drawn core. The rows from the PSRR with the input at 0.2 V onwards
+are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.12233 | mV | tt_3v3_27 | 0.12233 | 0.12233 | met on the schematic |
-| Sampled error onto 5 pF at every corner | at most 3.4 | 0.22908 | mV | ff_3v6_85 | 0.059271 | 0.22908 | met on the schematic |
-| Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 106.13 | dB | ff_3v6_85 | 106.13 | 117.07 | met on the schematic |
-| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 58.953 | deg | ff_3v6_m40 level=0.5 | 58.953 | 81.823 | met on the schematic |
-| PSRR from VDD at 100 kHz, unity gain | at least 36 | 51.393 | dB | ss_3v0_85 | 51.393 | 55.928 | met on the schematic |
-| PSRR from ground at 100 kHz, unity gain | at least 36 | 50.832 | dB | ss_3v0_85 | 50.832 | 54.942 | met on the schematic |
-| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.05616 | mV | tt_3v3_27 sample 30 | 0.0023473 | 0.05616 | met on the schematic |
-| Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.16328 | mV | ff_3v6_85 | 0.022928 | 0.16328 | met on the schematic |
-| Tracking error over mismatch, trim at mid-code | at most 2 | 1.9437 | mV | tt_3v3_27 sample 15 | 0.12279 | 1.9437 | met on the schematic |
-| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 151.21 | ns | ss_3v0_85 level=1 | 77.376 | 151.21 | met on the schematic |
-| Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.76158 | mA | tt_3v3_27 | 0.76158 | 0.76158 | met on the schematic |
-| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 0.15118 | us | ff_3v6_m40 ramp_us=1 | 0 | 0.15118 | met on the schematic |
+| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.080005 | mV | tt_3v3_27 | 0.080005 | 0.080005 | met on the schematic |
+| Sampled error onto 5 pF at every corner | at most 3.4 | 0.14174 | mV | ss_3v0_85 | 0.071887 | 0.14174 | met on the schematic |
+| Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 115.52 | dB | ss_3v0_85 | 115.52 | 120.36 | met on the schematic |
+| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 62.12 | deg | ff_3v6_m40 level=0.5 | 62.12 | 82.112 | met on the schematic |
+| PSRR from VDD at 100 kHz, unity gain | at least 36 | 49.88 | dB | ss_3v0_85 | 49.88 | 54.586 | met on the schematic |
+| PSRR from ground at 100 kHz, unity gain | at least 36 | 49.254 | dB | ss_3v0_85 | 49.254 | 53.511 | met on the schematic |
+| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.033512 | mV | tt_3v3_27 sample 25 | 0.0010876 | 0.033512 | met on the schematic |
+| Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.052951 | mV | ff_3v6_85 | 0.022927 | 0.052951 | met on the schematic |
+| Tracking error over mismatch, trim at mid-code | at most 2 | 0.91877 | mV | tt_3v3_27 sample 29 | 0.05704 | 0.91877 | met on the schematic |
+| Tracking error over mismatch at the slow and fast corners, trim at mid-code | at most 2 | 0.98831 | mV | ff_3v6_85 sample 29 | 0.054288 | 0.98831 | met on the schematic |
+| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 192.83 | ns | ss_3v0_85 level=1 | 98.894 | 192.83 | met on the schematic |
+| Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.64575 | mA | tt_3v3_27 | 0.64575 | 0.64575 | met on the schematic |
+| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 0.87464 | us | ss_3v0_m40 ramp_us=1 | 0 | 0.87464 | met on the schematic |
 | Verilog-A model against transistors, 1 V step settling time | at most 15 |  | % |  |  |  | not measured |
-| PSRR from VDD at 1 MHz, unity gain | at least 20 | 31.361 | dB | ss_3v0_85 | 31.361 | 35.925 | met on the schematic (stretch) |
-| PSRR from ground at 1 MHz, unity gain | at least 20 | 30.827 | dB | ss_3v0_85 | 30.827 | 34.929 | met on the schematic (stretch) |
-| Offset drift after trim, -40 C to 85 C | at most 5 | 1.0597 | uV/C | tt_3v3_27 sample 19 | 0.031964 | 1.0597 | met on the schematic (stretch) |
-| Offset before trim, standard deviation | no limit | 0.40209 | mV | tt_3v3_27, sigma of 30 samples | 0.40209 | 0.40209 | measured on the schematic (stretch) |
+| PSRR from VDD at 1 MHz, unity gain | at least 20 | 29.827 | dB | ss_3v0_85 | 29.827 | 34.546 | met on the schematic (stretch) |
+| PSRR from ground at 1 MHz, unity gain | at least 20 | 29.292 | dB | ss_3v0_85 | 29.292 | 33.531 | met on the schematic (stretch) |
+| Offset drift after trim, -40 C to 85 C | at most 5 | 1.3758 | uV/C | tt_3v3_27 sample 11 | 0.0091461 | 1.3758 | met on the schematic (stretch) |
+| Offset before trim, standard deviation | no limit | 0.41001 | mV | tt_3v3_27, sigma of 30 samples | 0.41001 | 0.41001 | measured on the schematic (stretch) |
 | Input pairs, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
 | Folded-cascode summing stage, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
 | Class-AB output stage and compensation, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
-| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 42.82 | dB | ss_3v0_85 level=0 | 42.82 | 50.872 | met on the schematic |
-| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 42.42 | dB | ss_3v0_85 level=0 | 42.42 | 51.766 | met on the schematic |
-| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 0.34191 | us | ss_3v0_85 level=1 ramp_us=1 | 0 | 0.34191 | met on the schematic |
-| Tracking error over mismatch at the trimmed code | at most 2 | 1.6117 | mV | tt_3v3_27 sample 6 | 0.041495 | 1.6117 | met on the schematic |
+| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.666 | dB | ss_3v0_85 level=0 | 43.666 | 48.637 | met on the schematic |
+| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.194 | dB | ss_3v0_85 level=0 | 43.194 | 48.546 | met on the schematic |
+| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 0.96014 | us | ss_3v0_m40 level=1 ramp_us=1 | 0 | 0.96014 | met on the schematic |
+| Tracking error over mismatch at the trimmed code | at most 2 | 1.4 | mV | tt_3v3_27 sample 15 | 0.087498 | 1.4 | met on the schematic |
+| Least Vds - Vdsat of the summing stacks from 0.2 V to VDD - 0.2 V | at least 0 | 35.322 | mV | ff_3v6_m40 | 35.322 | 80.566 | met on the schematic |
+| Open-loop DC gain with the input at 0.2 V and VDD - 0.2 V | at least 80 | 92.38 | dB | ff_3v6_85 level=1 | 92.38 | 103.69 | met on the schematic |
+| Gain margin as a unity-gain buffer, 5 pF, least over every phase crossing up to 10 GHz | at least 10 | 13.046 | dB | ss_3v0_85 level=0.5 | 13.046 | 25.167 | met on the schematic |
+| Integrated output noise from 1 Hz to 100 MHz, unity gain, 5 pF | at most 60 | 68.423 | uV | ff_3v6_85 | 48.674 | 68.423 | missed on the schematic (stretch) |
+| Largest over least output quiescent current from 0.2 V to VDD - 0.2 V, unloaded | at most 2 | 1.8391 |  | tt_3v3_27 | 1.8391 | 1.8391 | met on the schematic |
+| Least current of the smaller output device from 0.2 V to VDD - 0.2 V, 10 kOhm to VDD/2 | at least 10 | 72.676 | uA | ss_3v0_m40 | 72.676 | 98.071 | met on the schematic |
+| Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 11.438 | % | ff_3v6_85 | 0.58346 | 11.438 | met on the schematic |
+| Least current of either half of the output floating pair and of its replica, 0.2 V to VDD - 0.2 V, 10 kOhm | at least 4 | 1.4827e-16 | uA | ss_3v0_85 | 1.4827e-16 | 2.3543 | missed on the schematic |
 
 ## 3 Use
 
