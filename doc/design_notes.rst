@@ -155,8 +155,9 @@ fingers of the upper source, so the upper sources carry upper_ratio times
 10 uA with the same drop across their rppd. VCP is a diode at 1/120 of the
 cascode's width on a copy of that drop, and VCN a diode at 1/200 of the
 lower cascode's width on a copy of the mirror's drop. The diodes' extra
-overdrive leaves the device below each cascode about 50 mV out of triode at
-every corner. The summing_headroom and dc_gain_rails rows keep both.
+overdrive leaves the summing stacks between 35 mV and 81 mV out of triode
+over the corners on the committed sizes. The summing_headroom and
+dc_gain_rails rows keep both.
 
 10 Slow settling tail from the PMOS tail line
 =============================================
@@ -208,8 +209,9 @@ stands in signoff/pending until the replica is mended.
 13 Output devices near the rails with the load
 ==============================================
 
-With 160 uA into the 10 kOhm load at 0.2 V from a rail, the output PMOS
-leaves saturation (Vds - Vdsat of -34 mV at tt_3v3_27 and -70 mV at
+An operating point on the sizes before the sizing runs, with 160 uA into
+the 10 kOhm load at 0.2 V from a rail, showed that the output PMOS leaves
+saturation (Vds - Vdsat of -34 mV at tt_3v3_27 and -70 mV at
 ff_3v6_85) and the NMOS by -10 mV at ff_3v6_85. The loop gain stays above
 the dc_gain_rails limit and the tracking error within its row, since the
 summing stage's gain carries the loop, so the buffer meets its rows there.
@@ -221,11 +223,14 @@ the output devices keep their widths.
 ================================
 
 The trim DAC's unit is 49.6 nA at tt_3v3_27, and code 32 is centred by one
-more unit that always sinks from FT1. The 63 units give a range of about
-plus and minus 3 mV at the output, against the plus and minus 6 mV of the
-trim plan, because the DAC's current is referred to the input through the
-input transconductance, which rose with the balanced PMOS pair. The offset before trim has a standard deviation of about
-0.4 mV, so plus and minus 3 mV is more than seven standard deviations.
+more unit that always sinks from FT1. The trim command of the sign-off run
+on the committed sizes measured steps of 0.067 mV to 0.068 mV at
+tt_3v3_27, so the 63 units reach about plus and minus 2.1 mV at the output,
+against the plus and minus 6 mV of the trim plan. The DAC's current is
+referred to the input through the input transconductance, which rose with
+the balanced PMOS pair. The offset before trim has a standard deviation of
+0.41 mV over the 30 samples, so the range covers about five standard
+deviations, and no sample of the run fell outside it.
 
 15 First sizing run of the repaired circuit
 ==========================================
