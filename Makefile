@@ -26,9 +26,12 @@ include xschem/netlist.mk
 # ---------------------------------------------------------------------------
 all: typical
 
+# The table is printed even when a row is missed, and the status is kept.
 typical: netlist
-	$(SIGNOFF) sim signoff/davit_rail.toml $(BENCHES) --corner tt_3v3_27 --samples 0 -j $(JOBS)
-	@cat build/signoff/davit_rail.sim.$$(echo $(BENCHES) | tr " " "+")/spec/table.md
+	@status=0; \
+	$(SIGNOFF) sim signoff/davit_rail.toml $(BENCHES) --corner tt_3v3_27 --samples 0 -j $(JOBS) || status=$$?; \
+	cat build/signoff/davit_rail.sim.$$(echo $(BENCHES) | tr " " "+")/spec/table.md || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Sizing: writes sizing/history.csv, sizing/sizes.json and the schematics

@@ -289,5 +289,6 @@ another run is named.
      - sizing/runs.csv, lines 1 to 3, and design notes 15 to 17
    * - R3-13
      - `make` wrote only the netlists; `make typical` exited 1
-     - `make` on a fresh clone with an empty HOME printed the table and
-       exited 0
+     - `make` on a fresh clone with an empty HOME printed the table, and
+       exited non-zero on the missed floating_least_current row, which
+       stands in signoff/pending; `make test` ran as CI on a fresh clone
