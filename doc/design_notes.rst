@@ -193,18 +193,70 @@ reference stacks did not scale with the floating devices. The reference
 devices are now exact fractions of the devices they copy (MPR1 and MNR1 at
 1/16 of the output devices, MPR2 and MNR2 at 1/4 of the floating devices),
 which balances the floating pair to within a few microamperes at mid-supply.
-The replica pair in the summing stage is not balanced yet. Its NMOS source
-is the lower mirror's gate, which lies some 60 mV above GN and moves with the
-branch current as the input pairs hand over. A wider replica NMOS (80 um)
-balanced it at mid-supply but went into triode at the high end of the range
-at the hot corners, so the replica kept its width. On the committed sizes
-the tracking bench at ff_3v6_85 shows its PMOS half falling from 52 uA at
-mid-supply to 0 uA above about 2.9 V, where only the NMOS pair conducts, and
-the same at ss_3v0_85. Its NMOS half falls to 0.2 uA at ff_3v6_m40. The
-output pair's PMOS half falls to 2.5 uA at ff_3v6_85 with OUT sinking the
-10 kOhm load near VDD - 0.2 V. The project row floating_least_current
-(at least 4 uA, a tenth of the floating devices' current) holds this, and
-stands in signoff/pending until the replica is mended.
+The replica pair in the summing stage was not balanced by this. Its NMOS
+source is the lower mirror's gate Y1, which lies some 60 mV above GN and
+moves by about 70 mV with the mirror current as the input pairs hand over.
+The NMOS half's current was fixed by VABN - Y1, so the PMOS half took the
+whole change of the branch current. On those sizes the tracking bench at
+ff_3v6_85 showed the replica's PMOS half falling from 52 uA at mid-supply to
+0 uA above about 2.9 V, where only the NMOS pair conducts, and the same at
+ss_3v0_85. Its NMOS half fell to 0.2 uA at ff_3v6_m40. A wider replica NMOS
+(80 um) balanced it at mid-supply but went into triode at the high end of the
+range at the hot corners.
+
+The replica NMOS now takes its gate from a diode (MNX, 120 um by 0.5 um)
+placed in the drain of the replica PMOS, so it mirrors the PMOS half and the
+two halves split the branch current in a fixed ratio of about one to one.
+VABN no longer biases the summing stage. The PMOS half still sits on VABP,
+so X1 follows GP, and the two agree within 5 mV at mid-supply at
+tt_3v3_27. MNX is wide because its gate-source voltage sets the drain of the
+replica PMOS, whose saturation margin is least (29 mV) at ss_3v0_m40 with
+the input at 0.2 V.
+
+The output pair's PMOS half fell to 2.5 uA at ff_3v6_85 with OUT sourcing
+into the 10 kOhm load near VDD - 0.2 V. There the output PMOS is in triode,
+and the output NMOS, at 3.4 V drain-source, kept 216 uA, which the PMOS
+must also carry. The floating NMOS (30 um by 0.5 um) worked in moderate
+inversion, so taking the whole branch current moved GN too little to turn
+the output NMOS down. It is now 16 um by 1 um, with MNR2 at 4 um by 1 um as
+its quarter copy. The output NMOS then falls to 153 uA at that point, and
+the output PMOS needs less gate drive. The longer floating NMOS also keeps
+more current near the low rail.
+
+The figures below are from the tracking bench before and after both
+changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least half before
+     - Least half after
+     - Headroom after
+   * - tt_3v3_27
+     - 2.35 uA
+     - 10.4 uA
+     - 72.0 mV
+   * - ss_3v0_m40
+     - 0.35 uA
+     - 13.1 uA
+     - 52.0 mV
+   * - ss_3v0_85
+     - 0 uA
+     - 11.1 uA
+     - 80.8 mV
+   * - ff_3v6_m40
+     - 0.23 uA
+     - 10.6 uA
+     - 35.4 mV
+   * - ff_3v6_85
+     - 0 uA
+     - 6.9 uA
+     - 37.6 mV
+
+The headroom at ff_3v6_85 fell from 52.2 mV to 37.6 mV, because GN now
+swings lower at the high end and takes room from MD2. The output quiescent
+ratio at tt_3v3_27 fell from 1.84 to 1.76.
 
 13 Output devices near the rails with the load
 ==============================================

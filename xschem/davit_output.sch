@@ -29,7 +29,7 @@ C {lab_pin.sym} 100 -220 0 1 {name=p14 sig_type=std_logic lab=GP}
 N 100 -280 200 -280 {lab=VDD}
 C {lab_pin.sym} 200 -280 0 1 {name=p15 sig_type=std_logic lab=VDD}
 T {class-AB pair, 40 uA, four times MPR2} 10 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -280 0 0 {name=MFN l=0.5u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -280 0 0 {name=MFN l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -280 0 0 {name=p16 sig_type=std_logic lab=VABN}
 N 420 -310 420 -340 {lab=GP}
 C {lab_pin.sym} 420 -340 0 1 {name=p17 sig_type=std_logic lab=GP}
@@ -37,7 +37,7 @@ N 420 -250 420 -220 {lab=GN}
 C {lab_pin.sym} 420 -220 0 1 {name=p18 sig_type=std_logic lab=GN}
 N 420 -280 520 -280 {lab=VSS}
 C {lab_pin.sym} 520 -280 0 1 {name=p19 sig_type=std_logic lab=VSS}
-T {class-AB pair, 40 uA, four times MNR2} 330 -200 0 0 0.25 0.25 {}
+T {class-AB pair, 40 uA, four times MNR2, L 1u for strong inversion} 330 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -280 0 0 {name=MPO l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 0 {name=p20 sig_type=std_logic lab=GP}
 N 740 -310 740 -340 {lab=VDD}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1060 180 0 1 {name=p42 sig_type=std_logic lab=VSS}
 N 1060 120 1160 120 {lab=VSS}
 C {lab_pin.sym} 1160 120 0 1 {name=p43 sig_type=std_logic lab=VSS}
 T {copy of MNO at 1/16} 970 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1360 120 0 0 {name=MNR2 l=0.5u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 120 0 0 {name=MNR2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 120 0 0 {name=p44 sig_type=std_logic lab=VABN}
 N 1380 90 1380 60 {lab=VABN}
 C {lab_pin.sym} 1380 60 0 1 {name=p45 sig_type=std_logic lab=VABN}

@@ -74,22 +74,31 @@ T {upper cascode, short L, low Vdsat for GP} 1610 -200 0 0 0.25 0.25 {}
 T {Floating source, branch 1} 0 -20 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 120 0 0 {name=MFP l=0.5u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 120 0 0 {name=p35 sig_type=std_logic lab=VABP}
-N 100 90 100 60 {lab=Y1}
-C {lab_pin.sym} 100 60 0 1 {name=p36 sig_type=std_logic lab=Y1}
+N 100 90 100 60 {lab=Z1}
+C {lab_pin.sym} 100 60 0 1 {name=p36 sig_type=std_logic lab=Z1}
 N 100 150 100 180 {lab=X1}
 C {lab_pin.sym} 100 180 0 1 {name=p37 sig_type=std_logic lab=X1}
 N 100 120 200 120 {lab=VDD}
 C {lab_pin.sym} 200 120 0 1 {name=p38 sig_type=std_logic lab=VDD}
 T {copy of class-AB PMOS} 10 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 120 0 0 {name=MFN l=0.5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 120 0 0 {name=p39 sig_type=std_logic lab=VABN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 120 0 0 {name=MFN l=0.5u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 120 0 0 {name=p39 sig_type=std_logic lab=Z1}
 N 420 90 420 60 {lab=X1}
 C {lab_pin.sym} 420 60 0 1 {name=p40 sig_type=std_logic lab=X1}
 N 420 150 420 180 {lab=Y1}
 C {lab_pin.sym} 420 180 0 1 {name=p41 sig_type=std_logic lab=Y1}
 N 420 120 520 120 {lab=VSS}
 C {lab_pin.sym} 520 120 0 1 {name=p42 sig_type=std_logic lab=VSS}
-T {wider than output MFN, Y1 sits above GN} 330 200 0 0 0.25 0.25 {}
+T {mirrors MNX, halves share the branch} 330 200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 120 0 0 {name=MNX l=0.5u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 120 0 0 {name=p101 sig_type=std_logic lab=Z1}
+N 740 90 740 60 {lab=Z1}
+C {lab_pin.sym} 740 60 0 1 {name=p102 sig_type=std_logic lab=Z1}
+N 740 150 740 180 {lab=Y1}
+C {lab_pin.sym} 740 180 0 1 {name=p103 sig_type=std_logic lab=Y1}
+N 740 120 840 120 {lab=VSS}
+C {lab_pin.sym} 840 120 0 1 {name=p104 sig_type=std_logic lab=VSS}
+T {diode under MFP, wide for MFP's drain room} 650 200 0 0 0.25 0.25 {}
 T {Lower cascodes and mirror} 0 380 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 520 0 0 {name=MD1 l=0.5u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 520 0 0 {name=p43 sig_type=std_logic lab=VCN}
@@ -140,7 +149,7 @@ N 1680 550 1680 580 {lab=VSS}
 C {lab_pin.sym} 1680 580 0 1 {name=p62 sig_type=std_logic lab=VSS}
 T {rppd degeneration, 12u wide for matching} 1610 600 0 0 0.25 0.25 {}
 T {Wire loads} 0 780 0 0 0.5 0.5 {}
-T {Ports 10f to 30f, local nodes 5f to 15f, VBN is a port stub} 0 815 0 0 0.3 0.3 {}
+T {Ports 10f to 30f, local nodes 5f to 15f, VBN and VABN are port stubs} 0 815 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 40 920 0 0 {name=CW_VDD model=cparasitic C=30f spiceprefix=X}
 N 40 890 40 870 {lab=VDD}
 C {lab_pin.sym} 40 870 0 1 {name=p63 sig_type=std_logic lab=VDD}
@@ -216,6 +225,11 @@ N 280 1070 280 1050 {lab=Y1}
 C {lab_pin.sym} 280 1050 0 1 {name=p91 sig_type=std_logic lab=Y1}
 N 280 1130 280 1150 {lab=VSS}
 C {lab_pin.sym} 280 1150 0 1 {name=p92 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 880 1100 0 0 {name=CW_Z1 model=cparasitic C=10f spiceprefix=X}
+N 880 1070 880 1050 {lab=Z1}
+C {lab_pin.sym} 880 1050 0 1 {name=p105 sig_type=std_logic lab=Z1}
+N 880 1130 880 1150 {lab=VSS}
+C {lab_pin.sym} 880 1150 0 1 {name=p106 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 1100 0 0 {name=CW_S1 model=cparasitic C=5f spiceprefix=X}
 N 400 1070 400 1050 {lab=S1}
 C {lab_pin.sym} 400 1050 0 1 {name=p93 sig_type=std_logic lab=S1}

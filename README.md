@@ -112,8 +112,6 @@ Two commands cover normal work:
     make test     # what CI runs: netlists, pytest, signoff run on each configuration
 
 `make` exits non-zero when a row is missed at tt_3v3_27, after the table.
-The floating pair's least current is missed there until the replica pair is
-mended (signoff/pending).
 
 Other targets are `make netlist` (build/netlist/CELL.spice from the
 schematics), `make size` (the sizing flow below, which rewrites the
