@@ -19,7 +19,7 @@ BENCHES  := openloop loop psrr tracking settling noise quiescent function startu
 
 include xschem/netlist.mk
 
-.PHONY: all typical size test pytest signoff clean
+.PHONY: all typical size crossings test pytest signoff clean
 
 # ---------------------------------------------------------------------------
 # Benches at typical
@@ -40,6 +40,12 @@ size: netlist
 	$(PYTHON) -m davit.size $(SIZE_FLAGS)
 	rm -f $(DAVIT_SPICE)
 	$(MAKE) netlist
+
+# ---------------------------------------------------------------------------
+# Crossings of the ranges: writes doc/crossings.rst, misses too
+# ---------------------------------------------------------------------------
+crossings: netlist
+	$(PYTHON) -m davit.crossings -j $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Continuous integration

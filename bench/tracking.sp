@@ -29,6 +29,7 @@ CLOAD  out   0     5p
 .save @n.xdut.xsumming.xmd2.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmd2.nsg13_hv_nmos[vdss]
 .save @n.xdut.xsumming.xmm1.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmm1.nsg13_hv_nmos[vdss]
 .save @n.xdut.xsumming.xmm2.nsg13_hv_nmos[vds] @n.xdut.xsumming.xmm2.nsg13_hv_nmos[vdss]
+.save @n.xdut.xsumming.xmfp.nsg13_hv_pmos[vds] @n.xdut.xsumming.xmfp.nsg13_hv_pmos[vdss]
 .save @n.xdut.xinput.xmn1.nsg13_hv_nmos[gm] @n.xdut.xinput.xmp1.nsg13_hv_pmos[gm]
 .save @n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids] @n.xdut.xoutput.xmno.nsg13_hv_nmos[ids]
 .save @n.xdut.xoutput.xmfp.nsg13_hv_pmos[ids] @n.xdut.xoutput.xmfn.nsg13_hv_nmos[ids]
@@ -74,6 +75,11 @@ if room < margin
   let margin = room
 end
 let room = vecmin(abs(@n.xdut.xsumming.xmm2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xsumming.xmm2.nsg13_hv_nmos[vdss]))
+if room < margin
+  let margin = room
+end
+* The replica PMOS drain sits a diode above Y1, which leaves it the least room near 0.2 V.
+let room = vecmin(abs(@n.xdut.xsumming.xmfp.nsg13_hv_pmos[vds]) - abs(@n.xdut.xsumming.xmfp.nsg13_hv_pmos[vdss]))
 if room < margin
   let margin = room
 end

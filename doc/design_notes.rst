@@ -223,8 +223,10 @@ its quarter copy. The output NMOS then falls to 153 uA at that point, and
 the output PMOS needs less gate drive. The longer floating NMOS also keeps
 more current near the low rail.
 
-The figures below are from the tracking bench before and after both
-changes.
+The figures below are from `signoff sim signoff/davit_rail.toml tracking`
+at the five corners, before and after both changes. The tracking bench's
+headroom_mv now includes the replica PMOS, so the summing_headroom row holds
+its drain room too, and its least is that device's 28.8 mV at ss_3v0_m40.
 
 .. list-table::
    :header-rows: 1
@@ -335,3 +337,45 @@ at the five corners and over the 90 seeds at its first acceptance (50 s).
 The starting point met every row of the cost, so the first point that met
 every row was evaluation 1, and the best cost was 9.39 after 50 evaluations,
 6.91 after 100 and 6.33 after 200.
+
+18 Crossings of the ranges
+==========================
+
+`make crossings` ran the loop, settling, tracking, PSRR, quiescent,
+start-up and open-loop benches on the schematic at the five crossings of
+the ranges (doc/crossings.rst). On the committed sizes before the replica
+pair was mended, every row was met there except floating_least_current,
+whose least half fell to 0 uA at ss_rcbcs_3v0_85 (slow MOS with fast
+passives, 3.0 V, 85 C) and to 0.1 uA to 0.5 uA at the other four, as at the
+locked corners. After the repair of design note 12, every row was met at
+every crossing. The least margins there are the open-loop gain with the
+input at 0.2 V (86.8 dB at ff_3v0_85 against 80), the phase margin
+(62.2 degrees at ff_3v0_m40, level 0.5) and the summing headroom (31.4 mV
+at ff_rcwcs_3v6_m40). No crossing needed a project row of its own.
+
+19 Trim faults and the procedure's errors
+=========================================
+
+The three trim faults were first aimed at a short trim row on three samples
+(offset_after_trim_corners). A `signoff run --only faults` showed each
+planted trim fault turning the row into an error (six of six runs gave no
+value), because the trim procedure exits non-zero on a problem, as it
+must. signoff counts only a row that goes from pass to fail as a catch, and
+not an error. The trim faults are therefore caught by the procedure itself
+on one sample at ss_3v0_85, which must exit non-zero and print the
+message of its own check (the search that did not end next to zero, the
+bit weight, the missing measurement). The short row stays, since it shows
+the search and the DAC check at the largest and the least trim step.
+
+20 Loop operating point through the transient fallback
+======================================================
+
+After the replica repair, the loop bench at tt_3v3_27, level 0.5, reached
+its operating point only through ngspice's transient fallback (dynamic
+gmin, true gmin and source stepping failed), and signoff notes it. The
+operating point it reached is the expected one. An operating point of the
+same deck gave OUT within 5 uV of INP, GP at 2.480 V, GN at 0.754 V, the
+replica halves at 36.1 uA and 40.6 uA, and the output PMOS at 189 uA. Every
+other run of that sign-off run and of the crossings converged directly.
+This is left as a note.
+

@@ -40,8 +40,8 @@ the corners and over the input range.
      - breaks sign-off
      - Faults moved to the class-AB bias leg (four times its width) and both
        Miller capacitors (twice their side).
-     - not yet covered: the faults are planted with the corner work and
-       stand in signoff/pending
+     - faults fault_class_ab_bias_leg (quiescent_current) and
+       fault_miller_side (settling) in every `signoff run`
    * - DR-3
      - A model with one input transconductance cannot agree on settling.
      - breaks model_agreement
@@ -174,10 +174,11 @@ the corners and over the input range.
      - The class-AB floating pair split 17 uA and 65 uA and cut off in the
        upper part of the range.
      - costs distortion and settling
-     - Reference stacks as exact fractions of the devices they copy
-       (design note 12).
-     - project rows output_quiescent_ratio and output_least_current;
-       floating and replica least currents in the tracking log
+     - Reference stacks as exact fractions of the devices they copy; replica
+       NMOS mirroring a diode under the replica PMOS; output floating NMOS
+       at L 1 um (design note 12).
+     - project rows output_quiescent_ratio, output_least_current and
+       floating_least_current
    * - R3-9
      - Tests that proved little (an unmatched SimulationError, a stale area
        floor, a DAC test of its own model).
@@ -232,8 +233,9 @@ the run of the README's table) gave these worst figures:
 ======================================
 
 The figures before are those of the first circuit's review. The figures
-after come from the same `signoff run` on the committed sizes, except where
-another run is named.
+after come from `signoff run signoff/davit_rail.toml` on the committed
+sizes with the mended replica pair (design note 12), except where another
+run is named.
 
 .. list-table::
    :header-rows: 1
@@ -245,26 +247,27 @@ another run is named.
    * - R3-1
      - headroom_mv -60 mV at ff_3v6_85; loop gain about 75 dB at 1 Hz with
        the input at 0.2 V there
-     - summing_headroom 35.3 mV at its least (ff_3v6_m40); dc_gain_rails
-       92.4 dB at its least (ff_3v6_85, input at VDD - 0.2 V)
+     - summing_headroom 28.8 mV at its least (ss_3v0_m40, the replica PMOS
+       with the input at 0.2 V); dc_gain_rails 88.1 dB at its least
+       (ff_3v6_85, input at 0.2 V)
    * - R3-2
      - about 170 uV rms at tt_3v3_27, 84 % from the bias cell
-     - output_noise 58.6 uV at tt_3v3_27 and 68.4 uV at ff_3v6_85, so the
+     - output_noise 58.2 uV at tt_3v3_27 and 68.0 uV at ff_3v6_85, so the
        60 uV stretch row is missed at the two hot corners; the lower
-       mirror's rppd give 13.8 uV of it at tt_3v3_27 (noise bench log)
+       mirror's rppd give 13.7 uV of it at tt_3v3_27 (noise bench log)
    * - R3-3
      - gain margin 6.8 dB (ss_3v0_85, level 0.5); 12.0 % overshoot on a
        true 10 mV step at ff_3v6_m40
-     - gain_margin 13.0 dB at its least (ss_3v0_85, level 0.5); phase
-       margin 62.1 degrees; overshoot 8.1 % to 9.2 % at ff_3v6_m40
+     - gain_margin 13.3 dB at its least (ss_3v0_85, level 0.5); phase
+       margin 62.2 degrees; overshoot 8.3 % to 9.3 % at ff_3v6_m40
    * - R3-4
      - overshoot_pct 4.3 % at ff_3v6_m40 on a 0.51 V step
-     - 9.2 % at ff_3v6_m40, level 1, on the true 10 mV step, the largest of
-       the 15 settling runs
+     - 9.3 % at ff_3v6_m40 on the true 10 mV step, the largest of the 15
+       settling runs
    * - R3-5
      - tracking over mismatch 2.22 mV at ff_3v6_85 and 2.03 mV at
        ss_3v0_85
-     - 0.99 mV at ff_3v6_85 (sample 29) and 0.92 mV at tt_3v3_27; 1.40 mV
+     - 1.08 mV at ff_3v6_85 (sample 10) and 1.00 mV at tt_3v3_27; 1.24 mV
        at the trimmed code; transconductance spread 11.4 % at its largest
        (input_gm_balance)
    * - R3-6
@@ -276,10 +279,11 @@ another run is named.
    * - R3-8
      - floating pair 17 uA and 65 uA at tt_3v3_27; output stage current
        113 uA to 698 uA over the range
-     - output stage current 120 uA to 221 uA over the range at tt_3v3_27
-       (ratio 1.84); smaller output device at least 72.7 uA with the load;
-       the replica pair's PMOS half cuts off near VDD - 0.2 V at the hot
-       corners, which stands in signoff/pending (floating_least_current)
+     - output stage current 116 uA to 204 uA over the range at tt_3v3_27
+       (ratio 1.76); smaller output device at least 78.9 uA with the load;
+       every half of the floating pair and of its replica at least 6.9 uA
+       (ff_3v6_85), and at least 10.4 uA at the five crossings
+       (doc/crossings.rst)
    * - R3-10
      - code 32 with 32 units on FT2 against 31 on FT1
      - code 32 within 0.05 of a unit of zero in the DAC cell test
@@ -289,6 +293,7 @@ another run is named.
      - sizing/runs.csv, lines 1 to 3, and design notes 15 to 17
    * - R3-13
      - `make` wrote only the netlists; `make typical` exited 1
-     - `make` on a fresh clone with an empty HOME printed the table, and
-       exited non-zero on the missed floating_least_current row, which
-       stands in signoff/pending; `make test` ran as CI on a fresh clone
+     - `make` printed the table and exited 0 once the replica pair was
+       mended (before that it exited non-zero on the missed
+       floating_least_current row); `make test` ran as CI on a fresh clone
+       with an empty HOME

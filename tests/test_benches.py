@@ -302,7 +302,9 @@ def test_psrr(tmp_path, vdd_gain, vdd_zero, gnd_gain, gnd_zero):
 # ---------------------------------------------------------------------------
 
 SUMMING = {"ms1": "pmos", "ms2": "pmos", "mc1": "pmos", "mc2": "pmos",
-           "md1": "nmos", "md2": "nmos", "mm1": "nmos", "mm2": "nmos"}
+           "md1": "nmos", "md2": "nmos", "mm1": "nmos", "mm2": "nmos", "mfp": "pmos"}
+# The stand-in's replica PMOS is a diode, so its drain cannot be squeezed.
+SQUEEZED = [device for device in SUMMING if device != "mfp"]
 
 
 def summing_margins(folder, **params):
@@ -340,7 +342,7 @@ def test_tracking_error(tmp_path, offset, slope, bow):
     assert figures["tracking_mv"] == pytest.approx(expected, abs=0.01)
 
 
-@pytest.mark.parametrize("device", list(SUMMING))
+@pytest.mark.parametrize("device", SQUEEZED)
 def test_headroom_least_device(tmp_path, device):
     squeeze = {f"vds_{device}": 0.5}
     margins = summing_margins(tmp_path / "op", **squeeze)
@@ -348,6 +350,16 @@ def test_headroom_least_device(tmp_path, device):
 
     figures = bench("tracking", "tracking", tmp_path / "bench", **squeeze)
     assert figures["headroom_mv"] == pytest.approx(1000 * margins[device], abs=0.01)
+
+
+def test_headroom_includes_the_replica_pmos(tmp_path):
+    # Every stack device far from triode and the replica current flat over the sweep
+    roomy = {f"vds_{device}": 2.6 for device in SQUEEZED} | {"replica_p_slope": 0}
+    margins = summing_margins(tmp_path / "op", **roomy)
+    assert min(margins, key=margins.get) == "mfp"
+
+    figures = bench("tracking", "tracking", tmp_path / "bench", **roomy)
+    assert figures["headroom_mv"] == pytest.approx(1000 * margins["mfp"], abs=0.01)
 
 
 # ---------------------------------------------------------------------------

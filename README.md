@@ -54,55 +54,56 @@ The pins of davit_rail are listed below.
 
 ## 2 Results
 
-The table is spec/table.md of `signoff run signoff/davit_rail.toml`
+The table is spec/table.md of `signoff run signoff/davit_rail.toml -j 8`
 (signoff 1.6c), run on 2026-12-25 on the committed sizes of the sizing run in
-Davit-rail design notes, note 17. Figures come from schematic simulation
-with estimated wire loads; nothing is drawn or extracted yet. Worst is over
-the five corners (typical, slow and fast at 3.0 V and 3.6 V, -40 C and 85 C),
-the levels and ramps of each row, and the 30 mismatch samples where a row
-has them. The run ended SIGNOFF OPEN. Two rows stand in signoff/pending: the
-model agreement row, because the Verilog-A model is not built yet, and the
-project row for the floating pair's least current, because the summing
-stage's replica pair cuts off near a rail (design note 12). The stretch row
-for the output noise is missed at the two hot corners. The area rows wait
-for the drawn core. The rows from the PSRR with the input at 0.2 V onwards
-are the project's own.
+Davit-rail design notes, note 17, with the replica pair of note 12. Figures
+come from schematic simulation with estimated wire loads; nothing is drawn
+or extracted yet. Worst is over the five corners (typical, slow and fast at
+3.0 V and 3.6 V, -40 C and 85 C), the levels and ramps of each row, and the
+mismatch samples where a row has them. The run ended SIGNOFF OPEN, with the
+five planted faults caught. The model agreement row stands in
+signoff/pending, because the Verilog-A model is not built yet. The stretch
+row for the output noise is missed at the two hot corners. The area rows
+wait for the drawn core. The rows from the PSRR with the input at 0.2 V
+onwards are the project's own. The same benches at the crossings of the
+ranges are in doc/crossings.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.080005 | mV | tt_3v3_27 | 0.080005 | 0.080005 | met on the schematic |
-| Sampled error onto 5 pF at every corner | at most 3.4 | 0.14174 | mV | ss_3v0_85 | 0.071887 | 0.14174 | met on the schematic |
-| Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 115.52 | dB | ss_3v0_85 | 115.52 | 120.36 | met on the schematic |
-| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 62.12 | deg | ff_3v6_m40 level=0.5 | 62.12 | 82.112 | met on the schematic |
-| PSRR from VDD at 100 kHz, unity gain | at least 36 | 49.88 | dB | ss_3v0_85 | 49.88 | 54.586 | met on the schematic |
-| PSRR from ground at 100 kHz, unity gain | at least 36 | 49.254 | dB | ss_3v0_85 | 49.254 | 53.511 | met on the schematic |
-| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.033512 | mV | tt_3v3_27 sample 25 | 0.0010876 | 0.033512 | met on the schematic |
-| Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.052951 | mV | ff_3v6_85 | 0.022927 | 0.052951 | met on the schematic |
-| Tracking error over mismatch, trim at mid-code | at most 2 | 0.91877 | mV | tt_3v3_27 sample 29 | 0.05704 | 0.91877 | met on the schematic |
-| Tracking error over mismatch at the slow and fast corners, trim at mid-code | at most 2 | 0.98831 | mV | ff_3v6_85 sample 29 | 0.054288 | 0.98831 | met on the schematic |
-| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 192.83 | ns | ss_3v0_85 level=1 | 98.894 | 192.83 | met on the schematic |
-| Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.64575 | mA | tt_3v3_27 | 0.64575 | 0.64575 | met on the schematic |
-| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 0.87464 | us | ss_3v0_m40 ramp_us=1 | 0 | 0.87464 | met on the schematic |
+| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.062082 | mV | tt_3v3_27 | 0.062082 | 0.062082 | met on the schematic |
+| Sampled error onto 5 pF at every corner | at most 3.4 | 0.079315 | mV | ff_3v6_m40 | 0.062082 | 0.079315 | met on the schematic |
+| Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 113.39 | dB | ff_3v6_85 | 113.39 | 115.16 | met on the schematic |
+| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 62.159 | deg | ff_3v6_m40 level=0.5 | 62.159 | 82.011 | met on the schematic |
+| PSRR from VDD at 100 kHz, unity gain | at least 36 | 49.884 | dB | ss_3v0_85 | 49.884 | 54.582 | met on the schematic |
+| PSRR from ground at 100 kHz, unity gain | at least 36 | 49.251 | dB | ss_3v0_85 | 49.251 | 53.515 | met on the schematic |
+| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.034977 | mV | tt_3v3_27 sample 20 | 0.0009695 | 0.034977 | met on the schematic |
+| Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.041974 | mV | ff_3v6_m40 | 0.011794 | 0.041974 | met on the schematic |
+| Tracking error over mismatch, trim at mid-code | at most 2 | 0.9982 | mV | tt_3v3_27 sample 10 | 0.081146 | 0.9982 | met on the schematic |
+| Tracking error over mismatch at the slow and fast corners, trim at mid-code | at most 2 | 1.0753 | mV | ff_3v6_85 sample 10 | 0.049186 | 1.0753 | met on the schematic |
+| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 157.9 | ns | ss_3v0_85 level=0 | 98.381 | 157.9 | met on the schematic |
+| Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.64121 | mA | tt_3v3_27 | 0.64121 | 0.64121 | met on the schematic |
+| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 0.8687 | us | ss_3v0_m40 ramp_us=1 | 0 | 0.8687 | met on the schematic |
 | Verilog-A model against transistors, 1 V step settling time | at most 15 |  | % |  |  |  | not measured |
-| PSRR from VDD at 1 MHz, unity gain | at least 20 | 29.827 | dB | ss_3v0_85 | 29.827 | 34.546 | met on the schematic (stretch) |
-| PSRR from ground at 1 MHz, unity gain | at least 20 | 29.292 | dB | ss_3v0_85 | 29.292 | 33.531 | met on the schematic (stretch) |
-| Offset drift after trim, -40 C to 85 C | at most 5 | 1.3758 | uV/C | tt_3v3_27 sample 11 | 0.0091461 | 1.3758 | met on the schematic (stretch) |
-| Offset before trim, standard deviation | no limit | 0.41001 | mV | tt_3v3_27, sigma of 30 samples | 0.41001 | 0.41001 | measured on the schematic (stretch) |
+| PSRR from VDD at 1 MHz, unity gain | at least 20 | 29.834 | dB | ss_3v0_85 | 29.834 | 34.542 | met on the schematic (stretch) |
+| PSRR from ground at 1 MHz, unity gain | at least 20 | 29.289 | dB | ss_3v0_85 | 29.289 | 33.535 | met on the schematic (stretch) |
+| Offset drift after trim, -40 C to 85 C | at most 5 | 1.3526 | uV/C | tt_3v3_27 sample 21 | 0.0052581 | 1.3526 | met on the schematic (stretch) |
+| Offset before trim, standard deviation | no limit | 0.39282 | mV | tt_3v3_27, sigma of 30 samples | 0.39282 | 0.39282 | measured on the schematic (stretch) |
 | Input pairs, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
 | Folded-cascode summing stage, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
 | Class-AB output stage and compensation, drawn | no limit |  | um2 |  |  |  | not measured (stretch) |
-| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.666 | dB | ss_3v0_85 level=0 | 43.666 | 48.637 | met on the schematic |
-| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.194 | dB | ss_3v0_85 level=0 | 43.194 | 48.546 | met on the schematic |
-| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 0.96014 | us | ss_3v0_m40 level=1 ramp_us=1 | 0 | 0.96014 | met on the schematic |
-| Tracking error over mismatch at the trimmed code | at most 2 | 1.4 | mV | tt_3v3_27 sample 15 | 0.087498 | 1.4 | met on the schematic |
-| Least Vds - Vdsat of the summing stacks from 0.2 V to VDD - 0.2 V | at least 0 | 35.322 | mV | ff_3v6_m40 | 35.322 | 80.566 | met on the schematic |
-| Open-loop DC gain with the input at 0.2 V and VDD - 0.2 V | at least 80 | 92.38 | dB | ff_3v6_85 level=1 | 92.38 | 103.69 | met on the schematic |
-| Gain margin as a unity-gain buffer, 5 pF, least over every phase crossing up to 10 GHz | at least 10 | 13.046 | dB | ss_3v0_85 level=0.5 | 13.046 | 25.167 | met on the schematic |
-| Integrated output noise from 1 Hz to 100 MHz, unity gain, 5 pF | at most 60 | 68.423 | uV | ff_3v6_85 | 48.674 | 68.423 | missed on the schematic (stretch) |
-| Largest over least output quiescent current from 0.2 V to VDD - 0.2 V, unloaded | at most 2 | 1.8391 |  | tt_3v3_27 | 1.8391 | 1.8391 | met on the schematic |
-| Least current of the smaller output device from 0.2 V to VDD - 0.2 V, 10 kOhm to VDD/2 | at least 10 | 72.676 | uA | ss_3v0_m40 | 72.676 | 98.071 | met on the schematic |
-| Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 11.438 | % | ff_3v6_85 | 0.58346 | 11.438 | met on the schematic |
-| Least current of either half of the output floating pair and of its replica, 0.2 V to VDD - 0.2 V, 10 kOhm | at least 4 | 1.4827e-16 | uA | ss_3v0_85 | 1.4827e-16 | 2.3543 | missed on the schematic |
+| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.665 | dB | ss_3v0_85 level=0 | 43.665 | 48.632 | met on the schematic |
+| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.197 | dB | ss_3v0_85 level=0 | 43.197 | 48.55 | met on the schematic |
+| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 0.94713 | us | ss_3v0_85 level=1 ramp_us=1 | 0 | 0.94713 | met on the schematic |
+| Tracking error over mismatch at the trimmed code | at most 2 | 1.2383 | mV | tt_3v3_27 sample 15 | 0.066811 | 1.2383 | met on the schematic |
+| Offset magnitude after trim at the slow hot and fast cold corners, three samples | at most 0.4 | 0.03324 | mV | ff_3v6_m40 sample 2 | 0.0053337 | 0.03324 | met on the schematic |
+| Least Vds - Vdsat of the summing stacks from 0.2 V to VDD - 0.2 V | at least 0 | 28.802 | mV | ss_3v0_m40 | 28.802 | 80.766 | met on the schematic |
+| Open-loop DC gain with the input at 0.2 V and VDD - 0.2 V | at least 80 | 88.07 | dB | ff_3v6_85 level=0 | 88.07 | 103.25 | met on the schematic |
+| Gain margin as a unity-gain buffer, 5 pF, least over every phase crossing up to 10 GHz | at least 10 | 13.283 | dB | ss_3v0_85 level=0.5 | 13.283 | 25.481 | met on the schematic |
+| Integrated output noise from 1 Hz to 100 MHz, unity gain, 5 pF | at most 60 | 68.013 | uV | ff_3v6_85 | 48.312 | 68.013 | missed on the schematic (stretch) |
+| Largest over least output quiescent current from 0.2 V to VDD - 0.2 V, unloaded | at most 2 | 1.7597 |  | tt_3v3_27 | 1.7597 | 1.7597 | met on the schematic |
+| Least current of the smaller output device from 0.2 V to VDD - 0.2 V, 10 kOhm to VDD/2 | at least 10 | 78.871 | uA | ss_3v0_m40 | 78.871 | 102.23 | met on the schematic |
+| Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 11.423 | % | ff_3v6_85 | 0.5837 | 11.423 | met on the schematic |
+| Least current of either half of the output floating pair and of its replica, 0.2 V to VDD - 0.2 V, 10 kOhm | at least 4 | 6.9022 | uA | ff_3v6_85 | 6.9022 | 13.134 | met on the schematic |
 
 ## 3 Use
 
@@ -115,7 +116,7 @@ Two commands cover normal work:
 
 Other targets are `make netlist` (build/netlist/CELL.spice from the
 schematics), `make size` (the sizing flow below, which rewrites the
-schematics) and `make clean`. A sample is trimmed by hand with
+schematics), `make crossings` (section 6) and `make clean`. A sample is trimmed by hand with
 `python3 -m davit.trim --corner tt_3v3_27 --seed 3`.
 
 The project needs these tools on PATH: ngspice 45 with the kit's OSDI models,
@@ -164,15 +165,49 @@ the annealer and "A Random and Pseudo-Gradient Approach for Analog Circuit
 Sizing with Non-Uniformly Discretized Parameters" (Pehl et al., section III)
 for the differences on a grid.
 
-## 5 Repository
+## 5 Planted faults
 
-| Folder     | Contents                                                      |
-|------------|---------------------------------------------------------------|
-| xschem/    | leaf schematics and symbols, netlist rule                     |
-| spice/     | top level                                                     |
-| bench/     | ngspice testbenches                                           |
-| davit/     | sizing flow, trim procedure, bench runner                     |
-| sizing/    | sizing history and accepted point                             |
-| signoff/   | sign-off configuration, locked limits, pending list           |
-| tests/     | pytest suites, test inputs in tests/cases/                    |
-| doc/       | design review, design notes                                   |
+Each planted fault is a patch in tests/faults/ that `signoff run` applies to
+a copy of the project, rebuilt where the patch needs it. A circuit fault must
+turn a passing row into a failing one. The trim procedure stops with an
+error on a problem, and signoff does not count an error as a catch, so each
+trim fault is caught by the procedure itself on one sample
+(`python3 -m davit.trim --corner ss_3v0_85 --seed 1`), which must exit
+non-zero and print the message below.
+
+| Fault                       | Slip                                               | Caught by                                          |
+|-----------------------------|----------------------------------------------------|----------------------------------------------------|
+| fault_class_ab_bias_leg     | both class-AB reference-stack bias devices 4x wide | row quiescent_current                              |
+| fault_miller_side           | both Miller capacitors at twice their side         | row settling                                       |
+| fault_trim_code_order       | trim search decision inverted                      | trim: "so the search did not end next to zero"     |
+| fault_trim_doubled_lsb      | two unit sinks in the trim DAC's LSB group         | trim: "bit 0 weighs"                               |
+| fault_trim_lost_measurement | one trim deck prints no offset                     | trim: "no 'name = number' line was printed"        |
+
+The layout fault (a drain strap of an input unit on the wrong net) and the
+Miller fault's move of the model's settling wait for the drawn core and the
+model, and stand in signoff/pending.
+
+## 6 Crossings
+
+The locked corners pair slow MOS with slow resistors and capacitors at 3.0 V
+and fast with fast at 3.6 V. `make crossings` runs the loop, settling,
+tracking, PSRR, quiescent, start-up and open-loop benches once on the
+schematic at the five corners that cross them (slow and cold at 3.6 V, fast
+and hot at 3.0 V, fast and cold at 3.0 V, slow MOS with fast passives at
+3.0 V and 85 C, fast MOS with slow passives at 3.6 V and -40 C), through
+`signoff sim` on bench/crossings.toml. It writes each row's worst figure at
+each crossing, misses included, to doc/crossings.rst, and exits non-zero on
+a miss. It stays outside CI.
+
+## 7 Repository
+
+| Folder     | Contents                                                                   |
+|------------|----------------------------------------------------------------------------|
+| xschem/    | leaf schematics and symbols, netlist rule                                  |
+| spice/     | top level                                                                  |
+| bench/     | ngspice testbenches, crossings configuration                               |
+| davit/     | sizing flow, trim procedure, bench runner, crossings table                 |
+| sizing/    | sizing history and accepted point                                          |
+| signoff/   | sign-off configuration, locked limits, pending list                        |
+| tests/     | pytest suites, test inputs in tests/cases/, fault patches in tests/faults/ |
+| doc/       | design review, design notes, crossings table                               |
