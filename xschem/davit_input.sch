@@ -74,61 +74,4 @@ C {lab_pin.sym} 740 200 0 1 {name=p33 sig_type=std_logic lab=FB2}
 N 740 140 840 140 {lab=TP}
 C {lab_pin.sym} 840 140 0 1 {name=p34 sig_type=std_logic lab=TP}
 T {PMOS pair, L 1u, gm near NMOS pair, WL 240 um2 floor} 650 220 0 0 0.25 0.25 {}
-T {Wire loads} 0 420 0 0 0.5 0.5 {}
-T {Inputs and FT/FB leave the cell, tails join large devices} 0 455 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 40 560 0 0 {name=CW_VDD model=cparasitic C=30f spiceprefix=X}
-N 40 530 40 510 {lab=VDD}
-C {lab_pin.sym} 40 510 0 1 {name=p35 sig_type=std_logic lab=VDD}
-N 40 590 40 610 {lab=VSS}
-C {lab_pin.sym} 40 610 0 1 {name=p36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 560 0 0 {name=CW_INP model=cparasitic C=20f spiceprefix=X}
-N 160 530 160 510 {lab=INP}
-C {lab_pin.sym} 160 510 0 1 {name=p37 sig_type=std_logic lab=INP}
-N 160 590 160 610 {lab=VSS}
-C {lab_pin.sym} 160 610 0 1 {name=p38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 560 0 0 {name=CW_INN model=cparasitic C=20f spiceprefix=X}
-N 280 530 280 510 {lab=INN}
-C {lab_pin.sym} 280 510 0 1 {name=p39 sig_type=std_logic lab=INN}
-N 280 590 280 610 {lab=VSS}
-C {lab_pin.sym} 280 610 0 1 {name=p40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 560 0 0 {name=CW_VBN model=cparasitic C=10f spiceprefix=X}
-N 400 530 400 510 {lab=VBN}
-C {lab_pin.sym} 400 510 0 1 {name=p41 sig_type=std_logic lab=VBN}
-N 400 590 400 610 {lab=VSS}
-C {lab_pin.sym} 400 610 0 1 {name=p42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 560 0 0 {name=CW_VBP model=cparasitic C=10f spiceprefix=X}
-N 520 530 520 510 {lab=VBP}
-C {lab_pin.sym} 520 510 0 1 {name=p43 sig_type=std_logic lab=VBP}
-N 520 590 520 610 {lab=VSS}
-C {lab_pin.sym} 520 610 0 1 {name=p44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 560 0 0 {name=CW_FT1 model=cparasitic C=30f spiceprefix=X}
-N 640 530 640 510 {lab=FT1}
-C {lab_pin.sym} 640 510 0 1 {name=p45 sig_type=std_logic lab=FT1}
-N 640 590 640 610 {lab=VSS}
-C {lab_pin.sym} 640 610 0 1 {name=p46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 760 560 0 0 {name=CW_FT2 model=cparasitic C=30f spiceprefix=X}
-N 760 530 760 510 {lab=FT2}
-C {lab_pin.sym} 760 510 0 1 {name=p47 sig_type=std_logic lab=FT2}
-N 760 590 760 610 {lab=VSS}
-C {lab_pin.sym} 760 610 0 1 {name=p48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 560 0 0 {name=CW_FB1 model=cparasitic C=30f spiceprefix=X}
-N 880 530 880 510 {lab=FB1}
-C {lab_pin.sym} 880 510 0 1 {name=p49 sig_type=std_logic lab=FB1}
-N 880 590 880 610 {lab=VSS}
-C {lab_pin.sym} 880 610 0 1 {name=p50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 560 0 0 {name=CW_FB2 model=cparasitic C=30f spiceprefix=X}
-N 1000 530 1000 510 {lab=FB2}
-C {lab_pin.sym} 1000 510 0 1 {name=p51 sig_type=std_logic lab=FB2}
-N 1000 590 1000 610 {lab=VSS}
-C {lab_pin.sym} 1000 610 0 1 {name=p52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1120 560 0 0 {name=CW_TN model=cparasitic C=10f spiceprefix=X}
-N 1120 530 1120 510 {lab=TN}
-C {lab_pin.sym} 1120 510 0 1 {name=p53 sig_type=std_logic lab=TN}
-N 1120 590 1120 610 {lab=VSS}
-C {lab_pin.sym} 1120 610 0 1 {name=p54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1240 560 0 0 {name=CW_TP model=cparasitic C=10f spiceprefix=X}
-N 1240 530 1240 510 {lab=TP}
-C {lab_pin.sym} 1240 510 0 1 {name=p55 sig_type=std_logic lab=TP}
-N 1240 590 1240 610 {lab=VSS}
-C {lab_pin.sym} 1240 610 0 1 {name=p56 sig_type=std_logic lab=VSS}
 T {sizes written by make size (sizing/history.csv, seed 1): MN1, MN2, MNT, MP1, MP2, MPT} -480 -480 0 0 0.3 0.3 {}

@@ -136,76 +136,4 @@ C {lab_pin.sym} 1040 460 0 1 {name=p58 sig_type=std_logic lab=C2}
 N 1040 550 1040 580 {lab=FB2}
 C {lab_pin.sym} 1040 580 0 1 {name=p59 sig_type=std_logic lab=FB2}
 T {rsil zero resistor, length from sizing} 970 600 0 0 0.25 0.25 {}
-T {Wire loads} 0 780 0 0 0.5 0.5 {}
-T {OUT and supply cross the cell, gates of output devices 20f} 0 815 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 40 920 0 0 {name=CW_VDD model=cparasitic C=30f spiceprefix=X}
-N 40 890 40 870 {lab=VDD}
-C {lab_pin.sym} 40 870 0 1 {name=p60 sig_type=std_logic lab=VDD}
-N 40 950 40 970 {lab=VSS}
-C {lab_pin.sym} 40 970 0 1 {name=p61 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 920 0 0 {name=CW_GP model=cparasitic C=20f spiceprefix=X}
-N 160 890 160 870 {lab=GP}
-C {lab_pin.sym} 160 870 0 1 {name=p62 sig_type=std_logic lab=GP}
-N 160 950 160 970 {lab=VSS}
-C {lab_pin.sym} 160 970 0 1 {name=p63 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 920 0 0 {name=CW_GN model=cparasitic C=20f spiceprefix=X}
-N 280 890 280 870 {lab=GN}
-C {lab_pin.sym} 280 870 0 1 {name=p64 sig_type=std_logic lab=GN}
-N 280 950 280 970 {lab=VSS}
-C {lab_pin.sym} 280 970 0 1 {name=p65 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 920 0 0 {name=CW_FT2 model=cparasitic C=20f spiceprefix=X}
-N 400 890 400 870 {lab=FT2}
-C {lab_pin.sym} 400 870 0 1 {name=p66 sig_type=std_logic lab=FT2}
-N 400 950 400 970 {lab=VSS}
-C {lab_pin.sym} 400 970 0 1 {name=p67 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 920 0 0 {name=CW_FB2 model=cparasitic C=20f spiceprefix=X}
-N 520 890 520 870 {lab=FB2}
-C {lab_pin.sym} 520 870 0 1 {name=p68 sig_type=std_logic lab=FB2}
-N 520 950 520 970 {lab=VSS}
-C {lab_pin.sym} 520 970 0 1 {name=p69 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 920 0 0 {name=CW_OUT model=cparasitic C=30f spiceprefix=X}
-N 640 890 640 870 {lab=OUT}
-C {lab_pin.sym} 640 870 0 1 {name=p70 sig_type=std_logic lab=OUT}
-N 640 950 640 970 {lab=VSS}
-C {lab_pin.sym} 640 970 0 1 {name=p71 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 760 920 0 0 {name=CW_VBP model=cparasitic C=5f spiceprefix=X}
-N 760 890 760 870 {lab=VBP}
-C {lab_pin.sym} 760 870 0 1 {name=p72 sig_type=std_logic lab=VBP}
-N 760 950 760 970 {lab=VSS}
-C {lab_pin.sym} 760 970 0 1 {name=p73 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 920 0 0 {name=CW_VBN model=cparasitic C=5f spiceprefix=X}
-N 880 890 880 870 {lab=VBN}
-C {lab_pin.sym} 880 870 0 1 {name=p74 sig_type=std_logic lab=VBN}
-N 880 950 880 970 {lab=VSS}
-C {lab_pin.sym} 880 970 0 1 {name=p75 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 920 0 0 {name=CW_VABP model=cparasitic C=10f spiceprefix=X}
-N 1000 890 1000 870 {lab=VABP}
-C {lab_pin.sym} 1000 870 0 1 {name=p76 sig_type=std_logic lab=VABP}
-N 1000 950 1000 970 {lab=VSS}
-C {lab_pin.sym} 1000 970 0 1 {name=p77 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1120 920 0 0 {name=CW_VABN model=cparasitic C=10f spiceprefix=X}
-N 1120 890 1120 870 {lab=VABN}
-C {lab_pin.sym} 1120 870 0 1 {name=p78 sig_type=std_logic lab=VABN}
-N 1120 950 1120 970 {lab=VSS}
-C {lab_pin.sym} 1120 970 0 1 {name=p79 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1240 920 0 0 {name=CW_PA model=cparasitic C=5f spiceprefix=X}
-N 1240 890 1240 870 {lab=PA}
-C {lab_pin.sym} 1240 870 0 1 {name=p80 sig_type=std_logic lab=PA}
-N 1240 950 1240 970 {lab=VSS}
-C {lab_pin.sym} 1240 970 0 1 {name=p81 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1360 920 0 0 {name=CW_NA model=cparasitic C=5f spiceprefix=X}
-N 1360 890 1360 870 {lab=NA}
-C {lab_pin.sym} 1360 870 0 1 {name=p82 sig_type=std_logic lab=NA}
-N 1360 950 1360 970 {lab=VSS}
-C {lab_pin.sym} 1360 970 0 1 {name=p83 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 40 1100 0 0 {name=CW_C1 model=cparasitic C=5f spiceprefix=X}
-N 40 1070 40 1050 {lab=C1}
-C {lab_pin.sym} 40 1050 0 1 {name=p84 sig_type=std_logic lab=C1}
-N 40 1130 40 1150 {lab=VSS}
-C {lab_pin.sym} 40 1150 0 1 {name=p85 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 1100 0 0 {name=CW_C2 model=cparasitic C=5f spiceprefix=X}
-N 160 1070 160 1050 {lab=C2}
-C {lab_pin.sym} 160 1050 0 1 {name=p86 sig_type=std_logic lab=C2}
-N 160 1130 160 1150 {lab=VSS}
-C {lab_pin.sym} 160 1150 0 1 {name=p87 sig_type=std_logic lab=VSS}
 T {sizes written by make size (sizing/history.csv, seed 1): C1, C2, MFP, MNO, MNR1, MPO, MPR1, MPR2, RZ1, RZ2} -480 -480 0 0 0.3 0.3 {}

@@ -148,106 +148,4 @@ C {lab_pin.sym} 1680 460 0 1 {name=p61 sig_type=std_logic lab=S2}
 N 1680 550 1680 580 {lab=VSS}
 C {lab_pin.sym} 1680 580 0 1 {name=p62 sig_type=std_logic lab=VSS}
 T {rppd degeneration, 12u wide for matching} 1610 600 0 0 0.25 0.25 {}
-T {Wire loads} 0 780 0 0 0.5 0.5 {}
-T {Ports 10f to 30f, local nodes 5f to 15f, VBN and VABN are port stubs} 0 815 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 40 920 0 0 {name=CW_VDD model=cparasitic C=30f spiceprefix=X}
-N 40 890 40 870 {lab=VDD}
-C {lab_pin.sym} 40 870 0 1 {name=p63 sig_type=std_logic lab=VDD}
-N 40 950 40 970 {lab=VSS}
-C {lab_pin.sym} 40 970 0 1 {name=p64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 920 0 0 {name=CW_FT1 model=cparasitic C=20f spiceprefix=X}
-N 160 890 160 870 {lab=FT1}
-C {lab_pin.sym} 160 870 0 1 {name=p65 sig_type=std_logic lab=FT1}
-N 160 950 160 970 {lab=VSS}
-C {lab_pin.sym} 160 970 0 1 {name=p66 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 920 0 0 {name=CW_FT2 model=cparasitic C=20f spiceprefix=X}
-N 280 890 280 870 {lab=FT2}
-C {lab_pin.sym} 280 870 0 1 {name=p67 sig_type=std_logic lab=FT2}
-N 280 950 280 970 {lab=VSS}
-C {lab_pin.sym} 280 970 0 1 {name=p68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 920 0 0 {name=CW_FB1 model=cparasitic C=20f spiceprefix=X}
-N 400 890 400 870 {lab=FB1}
-C {lab_pin.sym} 400 870 0 1 {name=p69 sig_type=std_logic lab=FB1}
-N 400 950 400 970 {lab=VSS}
-C {lab_pin.sym} 400 970 0 1 {name=p70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 920 0 0 {name=CW_FB2 model=cparasitic C=20f spiceprefix=X}
-N 520 890 520 870 {lab=FB2}
-C {lab_pin.sym} 520 870 0 1 {name=p71 sig_type=std_logic lab=FB2}
-N 520 950 520 970 {lab=VSS}
-C {lab_pin.sym} 520 970 0 1 {name=p72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 920 0 0 {name=CW_GP model=cparasitic C=20f spiceprefix=X}
-N 640 890 640 870 {lab=GP}
-C {lab_pin.sym} 640 870 0 1 {name=p73 sig_type=std_logic lab=GP}
-N 640 950 640 970 {lab=VSS}
-C {lab_pin.sym} 640 970 0 1 {name=p74 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 760 920 0 0 {name=CW_GN model=cparasitic C=20f spiceprefix=X}
-N 760 890 760 870 {lab=GN}
-C {lab_pin.sym} 760 870 0 1 {name=p75 sig_type=std_logic lab=GN}
-N 760 950 760 970 {lab=VSS}
-C {lab_pin.sym} 760 970 0 1 {name=p76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 920 0 0 {name=CW_VBS model=cparasitic C=20f spiceprefix=X}
-N 880 890 880 870 {lab=VBS}
-C {lab_pin.sym} 880 870 0 1 {name=p77 sig_type=std_logic lab=VBS}
-N 880 950 880 970 {lab=VSS}
-C {lab_pin.sym} 880 970 0 1 {name=p78 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 920 0 0 {name=CW_VCP model=cparasitic C=10f spiceprefix=X}
-N 1000 890 1000 870 {lab=VCP}
-C {lab_pin.sym} 1000 870 0 1 {name=p79 sig_type=std_logic lab=VCP}
-N 1000 950 1000 970 {lab=VSS}
-C {lab_pin.sym} 1000 970 0 1 {name=p80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1120 920 0 0 {name=CW_VCN model=cparasitic C=10f spiceprefix=X}
-N 1120 890 1120 870 {lab=VCN}
-C {lab_pin.sym} 1120 870 0 1 {name=p81 sig_type=std_logic lab=VCN}
-N 1120 950 1120 970 {lab=VSS}
-C {lab_pin.sym} 1120 970 0 1 {name=p82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1240 920 0 0 {name=CW_VBN model=cparasitic C=5f spiceprefix=X}
-N 1240 890 1240 870 {lab=VBN}
-C {lab_pin.sym} 1240 870 0 1 {name=p83 sig_type=std_logic lab=VBN}
-N 1240 950 1240 970 {lab=VSS}
-C {lab_pin.sym} 1240 970 0 1 {name=p84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1360 920 0 0 {name=CW_VABP model=cparasitic C=10f spiceprefix=X}
-N 1360 890 1360 870 {lab=VABP}
-C {lab_pin.sym} 1360 870 0 1 {name=p85 sig_type=std_logic lab=VABP}
-N 1360 950 1360 970 {lab=VSS}
-C {lab_pin.sym} 1360 970 0 1 {name=p86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 40 1100 0 0 {name=CW_VABN model=cparasitic C=10f spiceprefix=X}
-N 40 1070 40 1050 {lab=VABN}
-C {lab_pin.sym} 40 1050 0 1 {name=p87 sig_type=std_logic lab=VABN}
-N 40 1130 40 1150 {lab=VSS}
-C {lab_pin.sym} 40 1150 0 1 {name=p88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 160 1100 0 0 {name=CW_X1 model=cparasitic C=10f spiceprefix=X}
-N 160 1070 160 1050 {lab=X1}
-C {lab_pin.sym} 160 1050 0 1 {name=p89 sig_type=std_logic lab=X1}
-N 160 1130 160 1150 {lab=VSS}
-C {lab_pin.sym} 160 1150 0 1 {name=p90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 1100 0 0 {name=CW_Y1 model=cparasitic C=15f spiceprefix=X}
-N 280 1070 280 1050 {lab=Y1}
-C {lab_pin.sym} 280 1050 0 1 {name=p91 sig_type=std_logic lab=Y1}
-N 280 1130 280 1150 {lab=VSS}
-C {lab_pin.sym} 280 1150 0 1 {name=p92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 1100 0 0 {name=CW_Z1 model=cparasitic C=10f spiceprefix=X}
-N 880 1070 880 1050 {lab=Z1}
-C {lab_pin.sym} 880 1050 0 1 {name=p105 sig_type=std_logic lab=Z1}
-N 880 1130 880 1150 {lab=VSS}
-C {lab_pin.sym} 880 1150 0 1 {name=p106 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1100 0 0 {name=CW_S1 model=cparasitic C=5f spiceprefix=X}
-N 400 1070 400 1050 {lab=S1}
-C {lab_pin.sym} 400 1050 0 1 {name=p93 sig_type=std_logic lab=S1}
-N 400 1130 400 1150 {lab=VSS}
-C {lab_pin.sym} 400 1150 0 1 {name=p94 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 1100 0 0 {name=CW_S2 model=cparasitic C=5f spiceprefix=X}
-N 520 1070 520 1050 {lab=S2}
-C {lab_pin.sym} 520 1050 0 1 {name=p95 sig_type=std_logic lab=S2}
-N 520 1130 520 1150 {lab=VSS}
-C {lab_pin.sym} 520 1150 0 1 {name=p96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 1100 0 0 {name=CW_T1 model=cparasitic C=5f spiceprefix=X}
-N 640 1070 640 1050 {lab=T1}
-C {lab_pin.sym} 640 1050 0 1 {name=p97 sig_type=std_logic lab=T1}
-N 640 1130 640 1150 {lab=VSS}
-C {lab_pin.sym} 640 1150 0 1 {name=p98 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 760 1100 0 0 {name=CW_T2 model=cparasitic C=5f spiceprefix=X}
-N 760 1070 760 1050 {lab=T2}
-C {lab_pin.sym} 760 1050 0 1 {name=p99 sig_type=std_logic lab=T2}
-N 760 1130 760 1150 {lab=VSS}
-C {lab_pin.sym} 760 1150 0 1 {name=p100 sig_type=std_logic lab=VSS}
 T {sizes written by make size (sizing/history.csv, seed 1): MC1, MC2, MFP, MM1, MM2, MS1, MS2, R1, R2, RS1, RS2} -480 -480 0 0 0.3 0.3 {}
