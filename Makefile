@@ -10,6 +10,9 @@ SIZE_FLAGS ?= --evaluations 200 --iterations 5
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= ihp-sg13g2
+MAGIC    ?= magic
+MAGIC_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES  := openloop loop psrr tracking settling noise quiescent function startup trim
@@ -19,7 +22,11 @@ BENCHES  := openloop loop psrr tracking settling noise quiescent function startu
 
 include xschem/netlist.mk
 
-.PHONY: all typical size crossings test pytest signoff clean
+DRAWN    := davit_input davit_summing davit_output
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/%.joined.spice)
+
+.PHONY: all typical size crossings layout extract test pytest signoff clean
 
 # ---------------------------------------------------------------------------
 # Benches at typical
@@ -27,7 +34,7 @@ include xschem/netlist.mk
 all: typical
 
 # The table is printed even when a row is missed, and the status is kept.
-typical: netlist
+typical: netlist extract
 	@status=0; \
 	$(SIGNOFF) sim signoff/davit_rail.toml $(BENCHES) --corner tt_3v3_27 --samples 0 -j $(JOBS) || status=$$?; \
 	cat build/signoff/davit_rail.sim.$$(echo $(BENCHES) | tr " " "+")/spec/table.md || status=1; \
@@ -48,16 +55,39 @@ crossings: netlist
 	$(PYTHON) -m davit.crossings -j $(JOBS)
 
 # ---------------------------------------------------------------------------
+# Drawn leaves: GDS under build/, the project's own rules, a picture each
+# ---------------------------------------------------------------------------
+layout: $(LAYOUTS)
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+	@for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png 640 || exit 1; \
+	done
+
+# Magic goes on after a Tcl error, so a layout counts only if the script wrote it.
+build/layout/%.gds: layout/%.tcl layout/netlist.tcl $(NETLIST_DIR)/%.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1 || true
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
+
+# Magic's extraction (signoff extract runs the match too), fingers joined
+extract: $(EXTRACTED)
+
+build/extracted/%.joined.spice: build/layout/%.gds $(NETLIST_DIR)/%.spice davit/extract.py
+	$(SIGNOFF) extract signoff/davit_core.toml $* -D joined= --out build/extract.$*
+	$(PYTHON) -m davit.extract build/extracted/$*.spice $(NETLIST_DIR)/$*.spice $@
+
+# ---------------------------------------------------------------------------
 # Continuous integration
 # ---------------------------------------------------------------------------
-test: netlist pytest signoff
+test: netlist layout pytest signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout extract
 	@status=0; for config in $(RUNNABLE); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \

@@ -379,3 +379,44 @@ replica halves at 36.1 uA and 40.6 uA, and the output PMOS at 189 uA. Every
 other run of that sign-off run and of the crossings converged directly.
 This is left as a note.
 
+
+21 Kit generators beside a tie ring
+===================================
+
+The first drawings of the three leaves failed the kit's DRC where the
+device generators meet their own tie rings. Without the bottom gate pads
+(botc 0) the gate ends came too close to the ring's implant (pSD.j for
+NMOS, pSD.i for PMOS), so both gate pads stay on every device. With the
+generator's gate strap (conn_gates 1) and its default gate vias, the
+Metal2 strap lay 0.105 um from the source and drain stripes (M2.b); the
+gates are joined on Metal3 over the generator's own gate pads instead. In
+davit_summing, whose rows sit in rings drawn round a whole row, the
+0.3 um hv tie rings failed the thick-oxide marker's width (TGO.f); the
+script widens them inwards, since widening them outwards breaks the
+N-well's enclosure of its tie (NW.e1). rsil with its default guard ring failed
+EXTB.c and is drawn with guard 0. The cap_cmim generator clamps a side to
+30 um unless wmax and lmax are given, and a side above 75 um (the kit's
+largest single MIM, reached by the Miller fault) is drawn as abutted units
+in parallel. The kit's via procedures read the box in internal units, so
+davit_output switches units around each call.
+
+22 Extracted fingers and device probes
+======================================
+
+Magic extracts every finger as a device of its own (X0, X1 and so on), and
+swaps drain and source of every other finger. The tracking and noise
+benches probe devices by their schematic names (the summing stacks'
+Vds - Vdsat, the pairs' gm, the output and floating currents, the rppd
+noise), so every run on the extraction stopped, and the locked tracking
+rows with it. The finger-level netlist also made a settling run 3.2 times
+slower with davit_input alone drawn (27 s against 8 s at tt_3v3_27). The
+fix is davit/extract.py, which joins the fingers of each device (same
+model, length, gate, bulk and pair of drain and source nets) into the
+schematic's device under its schematic name, adds their widths, junction
+areas and perimeters, counts them in ng, keeps every extracted capacitance
+and leaves out the dummies, as LVS does. A finger that matches no device,
+or a device whose fingers do not add up to its width, stops the join. The
+settling run on the joined extraction of davit_input took the time of the
+schematic and gave 98.45 ns, against 98.45 ns on Magic's finger netlist
+and 98.55 ns on the schematic. signoff simulates the joined netlists
+(library.extracted).

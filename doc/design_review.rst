@@ -234,8 +234,10 @@ the run of the README's table) gave these worst figures:
 
 The figures before are those of the first circuit's review. The figures
 after come from `signoff run signoff/davit_rail.toml` on the committed
-sizes with the mended replica pair (design note 12), except where another
-run is named.
+sizes with the mended replica pair (design note 12), with davit_input,
+davit_summing and davit_output extracted from their layouts (capacitance
+only) and davit_bias and davit_trim schematic, except where another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -247,27 +249,28 @@ run is named.
    * - R3-1
      - headroom_mv -60 mV at ff_3v6_85; loop gain about 75 dB at 1 Hz with
        the input at 0.2 V there
-     - summing_headroom 28.8 mV at its least (ss_3v0_m40, the replica PMOS
+     - summing_headroom 28.9 mV at its least (ss_3v0_m40, the replica PMOS
        with the input at 0.2 V); dc_gain_rails 88.1 dB at its least
        (ff_3v6_85, input at 0.2 V)
    * - R3-2
      - about 170 uV rms at tt_3v3_27, 84 % from the bias cell
-     - output_noise 58.2 uV at tt_3v3_27 and 68.0 uV at ff_3v6_85, so the
+     - output_noise 57.6 uV at tt_3v3_27 and 67.4 uV at ff_3v6_85, so the
        60 uV stretch row is missed at the two hot corners; the lower
-       mirror's rppd give 13.7 uV of it at tt_3v3_27 (noise bench log)
+       mirror's rppd give 13.5 uV of it at tt_3v3_27 (noise bench log)
    * - R3-3
      - gain margin 6.8 dB (ss_3v0_85, level 0.5); 12.0 % overshoot on a
        true 10 mV step at ff_3v6_m40
-     - gain_margin 13.3 dB at its least (ss_3v0_85, level 0.5); phase
-       margin 62.2 degrees; overshoot 8.3 % to 9.3 % at ff_3v6_m40
+     - gain_margin 14.6 dB at its least (ss_3v0_85, level 0.5; 13.3 dB on
+       the schematic with estimated wire loads); phase margin 62.2 degrees;
+       overshoot 8.6 % to 9.8 % at ff_3v6_m40
    * - R3-4
      - overshoot_pct 4.3 % at ff_3v6_m40 on a 0.51 V step
-     - 9.3 % at ff_3v6_m40 on the true 10 mV step, the largest of the 15
+     - 9.8 % at ff_3v6_m40 on the true 10 mV step, the largest of the 15
        settling runs
    * - R3-5
      - tracking over mismatch 2.22 mV at ff_3v6_85 and 2.03 mV at
        ss_3v0_85
-     - 1.08 mV at ff_3v6_85 (sample 10) and 1.00 mV at tt_3v3_27; 1.24 mV
+     - 1.21 mV at ff_3v6_85 (sample 11) and 1.13 mV at tt_3v3_27; 1.23 mV
        at the trimmed code; transconductance spread 11.4 % at its largest
        (input_gm_balance)
    * - R3-6
@@ -280,7 +283,7 @@ run is named.
      - floating pair 17 uA and 65 uA at tt_3v3_27; output stage current
        113 uA to 698 uA over the range
      - output stage current 116 uA to 204 uA over the range at tt_3v3_27
-       (ratio 1.76); smaller output device at least 78.9 uA with the load;
+       (ratio 1.76); smaller output device at least 78.8 uA with the load;
        every half of the floating pair and of its replica at least 6.9 uA
        (ff_3v6_85), and at least 10.4 uA at the five crossings
        (doc/crossings.rst)
@@ -297,3 +300,46 @@ run is named.
        mended (before that it exited non-zero on the missed
        floating_least_current row); `make test` ran as CI on a fresh clone
        with an empty HOME
+
+4 Drawn core
+============
+
+The three leaves of the signal path were drawn and checked by
+`signoff run signoff/davit_core.toml -j 6` (SIGNOFF PASS) and by
+layout/rules.py in `make layout`. The table gives what each leaf showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 58
+
+   * - Leaf
+     - Area (um2)
+     - Wiring (fF)
+     - Checks
+   * - davit_input
+     - 7,330
+     - 806
+     - DRC clean, LVS matched, LU.b and wide-metal spacing clean;
+       tracking 0.042 mV at its worst (ff_3v6_m40, core_input_tracking)
+   * - davit_summing
+     - 44,015
+     - 1,683
+     - DRC clean, LVS matched, LU.b and wide-metal spacing clean; open-loop
+       gain 113.4 dB at its least (ff_3v6_85, core_summing_gain)
+   * - davit_output
+     - 15,305
+     - 255
+     - DRC clean, LVS matched, LU.b and wide-metal spacing clean; phase
+       margin 62.2 degrees at its least (ff_3v6_m40, level 0.5,
+       core_output_phase_margin)
+
+The planted layout fault (a drain strap of one NMOS input unit on the other
+drain's track) failed lvs of davit_input in the same run. Not yet done on
+the drawn core: the summing stage's matched rows are one row each, so its
+lower mirror (seven units of five fingers a device) is interdigitated but
+not a common centroid, and its T1/T2 and S1/S2 routes differ by one strap
+pitch (2 um); the leaf is 357 um by 124 um, set by that row. About 55 fF
+of the extraction lies on GP and GN, 12 fF of it between them inside the
+floating pair. The rsil bodies are left floating by Magic's extraction,
+so their capacitance of about 6 fF each to the substrate is missing from
+the Miller nodes.
