@@ -88,9 +88,17 @@ def read_subckt(path):
     return name, ports, devices, others
 
 
-def mos_key(model, nets, length):
-    drain, gate, source, bulk = (net.upper() for net in nets)
-    return (model, gate, frozenset((drain, source)), bulk, round(length * 1e9))
+def device_key(instance, model, nets, params):
+    """What makes fingers one device: the model and its terminals (a MOS's
+    gate, bulk and length, with drain and source in either order)."""
+    if model in MOS:
+        if len(nets) != 4:
+            raise ExtractError(f"{instance} has {len(nets)} terminals")
+        drain, gate, source, bulk = (net.upper() for net in nets)
+        return (model, gate, frozenset((drain, source)), bulk, round(number(params["l"]) * 1e9))
+    if model in TWO_TERMINAL:
+        return (model, frozenset(net.upper() for net in nets[:2]))
+    raise ExtractError(f"device {instance} has an unknown model {model}")
 
 
 # ---------------------------------------------------------------------------
@@ -108,12 +116,7 @@ def join(extracted, schematic):
     # Schematic devices by their terminals
     wanted = {}
     for instance, nets, model, params in sdevices:
-        if model in MOS:
-            key = mos_key(model, nets, number(params["l"]))
-        elif model in TWO_TERMINAL:
-            key = (model, frozenset(net.upper() for net in nets[:2]))
-        else:
-            raise ExtractError(f"schematic device {instance} has an unknown model {model}")
+        key = device_key(instance, model, nets, params)
         if key in wanted:
             raise ExtractError(f"{instance} and {wanted[key][0]} share their terminals, "
                                "so fingers cannot be given to one of them")
@@ -122,20 +125,12 @@ def join(extracted, schematic):
     groups = OrderedDict()
     dropped = 0
     for instance, nets, model, params in fingers:
-        if model in MOS:
-            if len(nets) != 4:
-                raise ExtractError(f"{instance} has {len(nets)} terminals")
-            if len({net.upper() for net in nets}) == 1:
-                dropped += 1
-                continue
-            key = mos_key(model, nets, number(params["l"]))
-        elif model in TWO_TERMINAL:
-            if nets[0].upper() == nets[1].upper():
-                dropped += 1
-                continue
-            key = (model, frozenset(net.upper() for net in nets[:2]))
-        else:
-            raise ExtractError(f"extracted device {instance} has an unknown model {model}")
+        key = device_key(instance, model, nets, params)
+        # A dummy's terminals, or a resistor's ends, all on one net
+        terminals = nets if model in MOS else nets[:2]
+        if len({net.upper() for net in terminals}) == 1:
+            dropped += 1
+            continue
         if key not in wanted:
             raise ExtractError(f"extracted device {instance} ({model} on {' '.join(nets)}) "
                                "matches no schematic device")
