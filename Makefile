@@ -13,9 +13,10 @@ export PDK      ?= ihp-sg13g2
 MAGIC    ?= magic
 MAGIC_RC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+OPENVAF  ?= openvaf
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := openloop loop psrr tracking settling noise quiescent function startup trim
+BENCHES  := openloop loop psrr tracking settling noise quiescent function startup trim model
 
 # The included netlist rules come first, so the default goal is named here.
 .DEFAULT_GOAL := all
@@ -26,7 +27,9 @@ DRAWN    := davit_input davit_summing davit_output
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/%.joined.spice)
 
-.PHONY: all typical size crossings layout extract test pytest signoff clean
+MODEL    := build/model/davit_rail.osdi
+
+.PHONY: all typical size crossings layout extract model test pytest signoff clean
 
 # ---------------------------------------------------------------------------
 # Benches at typical
@@ -34,7 +37,7 @@ EXTRACTED := $(DRAWN:%=build/extracted/%.joined.spice)
 all: typical
 
 # The table is printed even when a row is missed, and the status is kept.
-typical: netlist extract
+typical: netlist extract model
 	@status=0; \
 	$(SIGNOFF) sim signoff/davit_rail.toml $(BENCHES) --corner tt_3v3_27 --samples 0 -j $(JOBS) || status=$$?; \
 	cat build/signoff/davit_rail.sim.$$(echo $(BENCHES) | tr " " "+")/spec/table.md || status=1; \
@@ -78,16 +81,25 @@ build/extracted/%.joined.spice: build/layout/%.gds $(NETLIST_DIR)/%.spice davit/
 	$(PYTHON) -m davit.extract build/extracted/$*.spice $(NETLIST_DIR)/$*.spice $@
 
 # ---------------------------------------------------------------------------
+# Verilog-A model, compiled for ngspice
+# ---------------------------------------------------------------------------
+model: $(MODEL)
+
+$(MODEL): model/davit_rail.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
+# ---------------------------------------------------------------------------
 # Continuous integration
 # ---------------------------------------------------------------------------
-test: netlist layout pytest signoff
+test: netlist layout model pytest signoff
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout extract
+signoff: netlist layout extract model
 	@status=0; for config in $(RUNNABLE); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \

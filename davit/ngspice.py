@@ -11,7 +11,7 @@ from pathlib import Path
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"unable to open|could not find a valid modelname|undefined parameter", re.I)
+                   r"unable to open|could not find a valid modelname|undefined parameter|unrecognized parameter", re.I)
 FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed\b|^\s*error: measure\s+(\w+)|meas\w*\s+\w+\s+(\w+).*failed!", re.I)
 
 
@@ -19,15 +19,15 @@ class SimulationError(RuntimeError):
     pass
 
 
-def startup_file(folder):
-    """A .spiceinit that loads the kit's OSDI models and keeps ngspice on one thread."""
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+def startup_file(folder, osdi=None):
+    """A .spiceinit that loads the kit's OSDI models, and any others given, and keeps ngspice on one thread."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    lines += [f"osdi {path}" for path in [*sorted(kit.glob("*.osdi")), *(osdi or [])]]
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name="run", step_limit=None):
+def run(deck, folder, name="run", step_limit=None, osdi=None):
     """Run a deck in its own folder and return {name: value} of its 'name = number' lines.
 
     A crash, an ngspice error, a failed measure or a deck that prints nothing raises
@@ -35,7 +35,7 @@ def run(deck, folder, name="run", step_limit=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    startup_file(folder)
+    startup_file(folder, osdi)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck.rstrip() + "\n.end\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")

@@ -420,3 +420,68 @@ settling run on the joined extraction of davit_input took the time of the
 schematic and gave 98.45 ns, against 98.45 ns on Magic's finger netlist
 and 98.55 ns on the schematic. signoff simulates the joined netlists
 (library.extracted).
+
+23 A model with one integrator and a second pole
+================================================
+
+The first model had, for each pair, a transconductance tanh-limited at its
+own rise and fall currents into a Miller integrator, a second pole from the
+loop bench's phase margin (f2 = ugb / tan(90 - PM)) and the slew currents
+taken from the 20-80 % slope of the 1 V steps at the two rails. At
+ss_3v0_85 (`python3 -m davit.model --corner ss_3v0_85`) it settled 29 %
+faster than the transistors at level 0.5, and 14 % and 13 % off at the
+rails. Two things were wrong. The transistors slew at 14.2 V/us rising and
+13.4 V/us falling at mid-supply, hardly faster than with one pair (10.6 to
+14.7 V/us), so the summing stage and not the pairs' tails limits the slew,
+and the model's sum of two pair currents slewed too fast there. And each
+transistor step overshoots by 5 to 13 mV after its slew, which the model did
+not. The loop gain of the transistors, written out by the loop bench and
+fitted from 100 kHz to 60 MHz, departs from a two-pole loop by 15 % rms and
+from ft/s (1/2 + 1/2 (1 + s/p_m)^-1) by 0.7 % rms, with ft of 15.9 MHz and
+the doublet's pole at 18.6 MHz and zero at 37.2 MHz (level 0.5). That is
+the lower mirror, through which half of each pair's signal passes. The
+second pole proper lies above 700 MHz. The model now fits this form at
+each level, takes each pair's doublet from its own rail, and limits the
+sum at slew currents blended by the pairs' shares of gm. Its 10 mV step at
+ss_3v0_85 level 0.5 peaks at 10.289 mV against the transistors' 10.281 mV.
+
+24 The mirror's lag in a large step
+===================================
+
+With the doublet as a linear lag, the model's overshoot after a 1 V step was
+18 mV rising at ss_3v0_85 against 5 mV on the transistors, and 33 mV at
+ff_3v6_m40 against 15 mV, and every settling time was 5 to 17 % long. A
+mirror speeds up as its current moves away from its bias, so the lag's rate
+now grows with its size, doubling at a lag of `swing`. A fixed swing of
+20 mV gave 9.2 % at ss_3v0_85 but 19 % at ff_3v6_m40, so the swing is
+rescaled with the slew currents until the sum of the six overshoots is the
+transistors'. It comes out at 160 to 350 mV. A separate swing for each
+direction, matched to each direction's overshoots, made the worst
+agreement 17.7 % at ss_3v0_85 and 13.8 % at ff_3v6_m40, against 14.7 % and
+3.4 % with one swing, and was dropped.
+
+The settling time is the last exit from a 1 mV band, so a late bump of
+1.3 mV on the transistors against 0.7 mV on the model moves the figure by
+15 ns (ff_3v6_85, level 0.5, falling). Such bumps set the worst agreement at
+ss_3v0_85 and ff_3v6_85, where the 10 % aim is not met.
+
+25 A stale model that ngspice accepted
+======================================
+
+A run of the model bench after the Verilog-A source had gained parameters
+but before it was compiled again gave figures from the old model: ngspice
+prints "unrecognized parameter ... - ignored" for a .model parameter the
+compiled model lacks and goes on. The project's ngspice runner now fails on
+that line, the benches depend on `make model`, and a test feeds the
+compiled model a parameter it does not have.
+
+26 The Miller fault's loop
+==========================
+
+With the Miller capacitors at twice their side the unity-gain frequency
+falls to 2 to 4 MHz at ss_3v0_85, while the mirror's doublet stays near
+20 MHz, so the loop fit up to four times the unity-gain frequency departed
+by 5.6 % rms from the model's form, and a first bound of 5 % stopped the
+bench, which signoff does not count as a catch. The bound is now 10 %, well
+above the 0.1 % to 2.5 % of the sound circuit, and the faulty circuit gives a
+model settling time of 724 ns against 756 ns on its transistors.

@@ -140,11 +140,13 @@ Two commands cover normal work:
 Other targets are `make netlist` (build/netlist/CELL.spice from the
 schematics), `make layout` and `make extract` (section 7), `make size` (the
 sizing flow below, which rewrites the schematics), `make crossings`
-(section 6) and `make clean`. A sample is trimmed by hand with
-`python3 -m davit.trim --corner tt_3v3_27 --seed 3`.
+(section 6), `make model` (build/model/davit_rail.osdi, section 8) and
+`make clean`. A sample is trimmed by hand with
+`python3 -m davit.trim --corner tt_3v3_27 --seed 3`, and the model is fitted
+and compared at one corner with `python3 -m davit.model --corner ss_3v0_85`.
 
 The project needs these tools on PATH: ngspice 45 with the kit's OSDI models,
-xschem, Magic, Python 3.11 with scipy, pytest and KLayout's module
+OpenVAF, xschem, Magic, Python 3.11 with scipy, pytest and KLayout's module
 (klayout), the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the machine's
 sign-off command. `signoff run signoff/davit_rail.toml` (the whole buffer)
 and `signoff run signoff/davit_core.toml` (the drawn core) are the
@@ -205,6 +207,7 @@ non-zero and print the message below.
 |-----------------------------|----------------------------------------------------|----------------------------------------------------|
 | fault_class_ab_bias_leg     | both class-AB reference-stack bias devices 4x wide | row quiescent_current                              |
 | fault_miller_side           | both Miller capacitors at twice their side         | row settling                                       |
+| fault_miller_side_model     | the same patch                                     | row model_settling                                 |
 | fault_trim_code_order       | trim search decision inverted                      | trim: "so the search did not end next to zero"     |
 | fault_trim_doubled_lsb      | two unit sinks in the trim DAC's LSB group         | trim: "bit 0 weighs"                               |
 | fault_trim_lost_measurement | one trim deck prints no offset                     | trim: "no 'name = number' line was printed"        |
@@ -214,8 +217,10 @@ The layout fault, fault_input_drain_strap in signoff/davit_core.toml, puts
 the drain strap of one NMOS input unit on the other drain's track, which
 fails lvs of davit_input. The circuit faults are planted in the schematics,
 which both the netlists and the layout scripts read, so their builds redraw
-and extract the leaves (`make netlist extract`). The Miller fault's move of
-the model's settling waits for the model and stands in signoff/pending.
+and extract the leaves (`make netlist extract`). The Miller fault is
+entered twice: once against the transistors' settling row and once against
+the model's own settling row, because the model takes its bandwidth and
+slew from the faulty circuit.
 
 ## 6 Crossings
 
@@ -271,15 +276,78 @@ schematic.
 ![davit_summing](doc/davit_summing.png)
 ![davit_output](doc/davit_output.png)
 
-## 8 Repository
+## 8 Model
+
+model/davit_rail.va is a continuous-time Verilog-A model of davit_rail for
+OpenVAF, with the same pins. `make model` compiles it to
+build/model/davit_rail.osdi, which signoff loads through spice.osdi. It
+uses no event operator (cross, timer, transition, idtmod, absdelay), and
+every limit is a tanh or a smooth function.
+
+Each input pair is a transconductance gm with its own offset, switched in by
+a logistic function of its tail's gate: the higher input for the NMOS pair
+(half its gm at on_n above VSS) and the lower one for the PMOS pair (on_p
+below VDD). Half of each pair's signal reaches the integrator directly and
+half through the lower mirror, a lag of time constant mirror_n or mirror_p,
+which gives the loop its pole-zero doublet. The mirror speeds up as its
+current leaves its bias, doubling at a lag of `swing`, so that the overshoot
+after a slew follows the transistors'. The sum drives a Miller integrator
+of 1 pF through a tanh limit whose two sides are the slew currents of the
+summing stage. With one pair conducting they are that pair's own (rise_n,
+fall_n, rise_p, fall_p), with both they are blended by the pairs' shares of
+gm and raised by both_rise and both_fall. The integrator has the DC gain
+measured at mid-supply, sees the shares share_vdd and share_vss of the
+supply ripple, and is held between the rails by a softplus clamp. The output
+stage drives OUT through rout, whose pole with the 5 pF load is the second
+pole, from a class-AB split of source and sink currents that carry iq_out at
+rest. The supply draws iq, IBIAS sinks through 100 kOhm, and the trim code
+adds (code - 32) steps of trim_step, referred to the input at mid-supply.
+
+The command bench `model` (davit/model.py) fits these parameters at each
+corner from the block benches, run inside the command on the cells that
+signoff hands it, and then steps the model and the transistors alike. The
+sources of the parameters are listed below.
+
+| Parameter                      | Bench and figure                                                                 |
+|--------------------------------|----------------------------------------------------------------------------------|
+| gm_n, gm_p                     | loop at VDD - 0.2 V and 0.2 V, integrator bandwidth of the fitted loop gain      |
+| mirror_n, mirror_p             | the same fits, the doublet's pole (its zero lies at twice the pole)              |
+| rout                           | loop at mid-supply, the fitted second pole against 5 pF                          |
+| on_n, width_n, on_p, width_p   | gm sweep over the common mode, each pair's device gm, logistic fit               |
+| vos_n, vos_p                   | the same sweep, V(OUT) - V(INP) at VDD - 0.2 V and 0.2 V                         |
+| iq_out                         | the same sweep, output PMOS current at mid-supply                                |
+| gain                           | openloop at mid-supply                                                           |
+| share_vdd, share_vss           | psrr at mid-supply, with the fitted bandwidth                                    |
+| iq                             | quiescent, less IBIAS                                                            |
+| trim_step                      | offset at codes 0 and 63, unity gain at mid-supply                               |
+| slew currents, both_rise/fall  | 20-80 % slew of the 1 V steps at each level and direction, model rescaled to match |
+| swing                          | sum of the overshoots after the 1 V steps, model rescaled to match               |
+
+The loop gain is fitted from 100 kHz to four times its unity-gain frequency
+as ft/s (1/2 + 1/2 (1 + s/p_m)^-1) (1 + s/p_2)^-1. A fit that departs from
+the loop gain by more than 10 % rms stops the bench. The slew currents and
+the swing are rescaled together over eight model runs. The transistor runs
+use the settling bench's stimulus: 1 V steps up at 1 us and down at 2 us,
+centred at 0.7 + level (VDD - 1.4) for levels 0, 0.5 and 1, with 1 ns
+edges through 1 kOhm onto 5 pF and trim at mid-code. The settling time is
+the last exit from 1 mV about the value 10 ns before the next edge, and the
+bench stops when that value is not settled to 0.25 mV over the 100 ns
+before it. It prints settling_error_pct, the largest relative difference of
+the six settling times, model_settling_ns, the model's longest, each
+parameter and each settling time. Any failed simulation, missing column or
+failed fit exits non-zero, and a .model parameter that the compiled model
+does not know fails the run.
+
+## 9 Repository
 
 | Folder     | Contents                                                                   |
 |------------|----------------------------------------------------------------------------|
 | xschem/    | leaf schematics and symbols, netlist rule                                  |
 | layout/    | Magic scripts of the drawn leaves, size reader, rule script, pictures      |
 | spice/     | top level                                                                  |
+| model/     | Verilog-A model                                                            |
 | bench/     | ngspice testbenches, crossings configuration                               |
-| davit/     | sizing flow, trim procedure, bench runner, crossings table, finger joining |
+| davit/     | sizing flow, trim procedure, model fit, crossings table, finger joining    |
 | sizing/    | sizing history and accepted point                                          |
 | signoff/   | sign-off configuration, locked limits, pending list                        |
 | tests/     | pytest suites, test inputs in tests/cases/, fault patches in tests/faults/ |
