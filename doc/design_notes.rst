@@ -482,6 +482,8 @@ With the Miller capacitors at twice their side the unity-gain frequency
 falls to 2 to 4 MHz at ss_3v0_85, while the mirror's doublet stays near
 20 MHz, so the loop fit up to four times the unity-gain frequency departed
 by 5.6 % rms from the model's form, and a first bound of 5 % stopped the
-bench, which signoff does not count as a catch. The bound is now 10 %, well
-above the 0.1 % to 2.5 % of the sound circuit, and the faulty circuit gives a
-model settling time of 724 ns against 756 ns on its transistors.
+bench (`python3 -m davit.model --corner ss_3v0_85` on a copy with the
+patch), which signoff does not count as a catch. The bound is now 10 %,
+well above the 0.9 % to 2.2 % of the sound circuit in the CI run of the
+README's results, and the faulty circuit gives a model settling time of
+724 ns against 756 ns on its transistors.

@@ -40,13 +40,16 @@ the corners and over the input range.
      - breaks sign-off
      - Faults moved to the class-AB bias leg (four times its width) and both
        Miller capacitors (twice their side).
-     - faults fault_class_ab_bias_leg (quiescent_current) and
-       fault_miller_side (settling) in every `signoff run`
+     - faults fault_class_ab_bias_leg (quiescent_current),
+       fault_miller_side (settling) and fault_miller_side_model
+       (model_settling) in every `signoff run`
    * - DR-3
      - A model with one input transconductance cannot agree on settling.
      - breaks model_agreement
-     - Separate NMOS and PMOS terms switched by a logistic of the common mode.
-     - not yet covered: the model is not built and stands in signoff/pending
+     - Separate NMOS and PMOS terms, each switched by a logistic of its tail's
+       gate, with its own gm, offset, mirror doublet and slew currents.
+     - model bench at the five corners and levels 0, 0.5 and 1, both
+       directions: worst 14.7 % at ss_3v0_85, least 3.4 % at ff_3v6_m40
    * - DR-4
      - The kit has no transmission gate for 3.3 V signals.
      - breaks buffer_function

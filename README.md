@@ -56,23 +56,24 @@ The pins of davit_rail are listed below.
 
 ## 2 Results
 
-The tables are spec/table.md of `signoff run signoff/davit_rail.toml -j 8`
-and `signoff run signoff/davit_core.toml -j 6` (signoff 1.6c), run on
-2026-12-25 on the committed sizes of the sizing run in Davit-rail design
-notes, note 17, with the replica pair of note 12. davit_input,
+The tables are spec/table.md of the two `signoff run` calls of `.ci/run`
+(signoff 1.6c, JOBS=8), run on 2026-12-26 on a clean clone of the commit
+that added the model, on the committed sizes of the sizing run in Davit-rail
+design notes, note 17, with the replica pair of note 12. davit_input,
 davit_summing and davit_output are simulated on their extracted netlists
 (capacitance only, section 7); davit_bias and davit_trim are schematic,
 which is why signoff marks the buffer's rows "on the schematic". Worst is
 over the five corners (typical, slow and fast at 3.0 V and 3.6 V, -40 C
 and 85 C), the levels and ramps of each row, and the mismatch samples where
-a row has them. The buffer's run ended SIGNOFF OPEN, with the five planted
-faults caught; the drawn core's run ended SIGNOFF PASS (DRC clean, LVS
-matched, the layout fault caught). The model agreement row stands in
-signoff/pending, because the Verilog-A model is not built yet. The stretch
-row for the output noise is missed at the two hot corners. The rows from
-the PSRR with the input at 0.2 V onwards are the project's own. The same
-benches at the crossings of the ranges, on the schematic, are in
-doc/crossings.rst.
+a row has them. Both runs ended SIGNOFF PASS: every row of the buffer is
+met, with its six planted faults caught, and the drawn core is DRC clean,
+LVS matched and catches its layout fault. The model's figures come from the
+Verilog-A model against the same transistors (section 8). The stretch row
+for the output noise is missed at the two hot corners, and signoff prints
+it without gating. The rows from the PSRR with the input at 0.2 V onwards
+are the project's own. The same benches at the crossings of the ranges, on
+the schematic, are in doc/crossings.rst. `.ci/run` took 11 min 6 s on 8
+cores, with 249 tests passed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +90,7 @@ doc/crossings.rst.
 | Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 157.56 | ns | ss_3v0_85 level=1 | 97.207 | 157.56 | met on the schematic |
 | Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.64111 | mA | tt_3v3_27 | 0.64111 | 0.64111 | met on the schematic |
 | Start-up after the supply ramp, output within 1 mV of final | at most 20 | 0.74147 | us | ss_3v0_m40 ramp_us=1 | 0 | 0.74147 | met on the schematic |
-| Verilog-A model against transistors, 1 V step settling time | at most 15 |  | % |  |  |  | not measured |
+| Verilog-A model against transistors, 1 V step settling time | at most 15 | 14.661 | % | ss_3v0_85 | 3.3971 | 14.661 | met on the schematic |
 | PSRR from VDD at 1 MHz, unity gain | at least 20 | 29.834 | dB | ss_3v0_85 | 29.834 | 34.516 | met on the schematic (stretch) |
 | PSRR from ground at 1 MHz, unity gain | at least 20 | 29.194 | dB | ss_3v0_85 | 29.194 | 33.407 | met on the schematic (stretch) |
 | Offset drift after trim, -40 C to 85 C | at most 5 | 1.1848 | uV/C | tt_3v3_27 sample 20 | 0.016845 | 1.1848 | met on the schematic (stretch) |
@@ -110,6 +111,7 @@ doc/crossings.rst.
 | Least current of the smaller output device from 0.2 V to VDD - 0.2 V, 10 kOhm to VDD/2 | at least 10 | 78.827 | uA | ss_3v0_m40 | 78.827 | 102.16 | met on the schematic |
 | Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 11.423 | % | ff_3v6_85 | 0.58369 | 11.423 | met on the schematic |
 | Least current of either half of the output floating pair and of its replica, 0.2 V to VDD - 0.2 V, 10 kOhm | at least 4 | 6.9053 | uA | ff_3v6_85 | 6.9053 | 13.146 | met on the schematic |
+| Settling of the Verilog-A model, 1 V steps at 0.2 V, mid-supply and VDD - 0.2 V, both directions, 5 pF | at most 300 | 161.3 | ns | ss_3v0_85 | 120.84 | 161.3 | met on the schematic |
 
 The drawn core's rows are these:
 
@@ -337,6 +339,23 @@ the six settling times, model_settling_ns, the model's longest, each
 parameter and each settling time. Any failed simulation, missing column or
 failed fit exits non-zero, and a .model parameter that the compiled model
 does not know fails the run.
+
+The agreement at each corner, from the model bench's logs of the CI run of
+section 2, is given below. Times are the longest of the six steps, and the
+loop fit's departure is the worst of the three levels.
+
+| Corner     | Model settling | Transistor settling | Worst difference | Loop fit departure | swing  |
+|------------|----------------|---------------------|------------------|--------------------|--------|
+| tt_3v3_27  | 143.4 ns       | 141.3 ns            | 7.9 %            | 1.1 %              | 221 mV |
+| ss_3v0_m40 | 161.1 ns       | 155.1 ns            | 9.1 %            | 1.1 %              | 227 mV |
+| ss_3v0_85  | 161.3 ns       | 157.5 ns            | 14.7 %           | 0.9 %              | 350 mV |
+| ff_3v6_m40 | 120.8 ns       | 119.2 ns            | 3.4 %            | 2.2 %              | 164 mV |
+| ff_3v6_85  | 127.1 ns       | 128.0 ns            | 13.2 %           | 1.4 %              | 229 mV |
+
+Every corner meets the specification's 15 %. The aim of 10 % is missed at
+ss_3v0_85 and ff_3v6_85, where a residual bump near the 1 mV band decides
+the settling time (design note 24). With the Miller fault planted, the
+model settles in 488 to 724 ns over the five corners.
 
 ## 9 Repository
 
