@@ -117,7 +117,7 @@ job now has a folder of its own. That run accepted only the starting point,
 which then met every row at the five corners and over the 30 seeds.
 
 8 Sizing run of the first circuit
-================================
+=================================
 
 Two later sizing runs were cut off before they ended, one of them after 33
 evaluations when its machine stopped, and left no sizes. The run whose
@@ -287,7 +287,7 @@ the balanced PMOS pair. The offset before trim has a standard deviation of
 deviations, and no sample of the run fell outside it.
 
 15 First sizing run of the repaired circuit
-==========================================
+===========================================
 
 The first `make size` run on the repaired circuit (line 1 of sizing/runs.csv,
 200 annealing evaluations, five trust-constr iterations, seed 1, eight
