@@ -236,6 +236,11 @@ def bench_body(name):
     return re.sub(r"(?m)^\.end\s*$", "", body).rstrip()
 
 
+def level_name(level):
+    """A level as it stands in file, node and figure names: 0, 0p5, 1."""
+    return f"{level:g}".replace(".", "p")
+
+
 def centre(vdd, level):
     return 0.7 + level * (vdd - 1.4)
 
@@ -304,7 +309,7 @@ class Circuit:
 
 def loop_run(circuit, level):
     """The loop bench at one level, with its loop gain written out for the fit."""
-    tag = f"loop_{level:g}".replace(".", "p")
+    tag = f"loop_{level_name(level)}"
     path = circuit.folder / f"{tag}.txt"
     body, found, rest = bench_body("loop").rpartition("\n.endc")
     if not found:
@@ -374,7 +379,7 @@ def trim_step(circuit):
 
 
 def step_run(circuit, level):
-    tag = f"step_{level:g}".replace(".", "p")
+    tag = f"step_{level_name(level)}"
     path = circuit.folder / f"{tag}.txt"
     lines = step_circuit(circuit.vdd, level, "xdut", "davit_rail")
     lines += [".control", f"tran 1n {STEP_END:g}", *waveform_lines(path, ["v(out)"]),
@@ -388,7 +393,7 @@ def model_steps(circuit, parameters, tag):
     lines = [model_card(parameters)]
     vectors = []
     for level in LEVELS:
-        suffix = f"{level:g}".replace(".", "p")
+        suffix = level_name(level)
         # Each level has its own nodes and element names.
         for line in step_circuit(circuit.vdd, level, "N", "davit_rail_model"):
             line = re.sub(r"\b(vdd|inp|out|ibias|src)\b", rf"\1_{suffix}", line)
@@ -520,7 +525,7 @@ def report(model, transistor, modelled):
              f"model_settling_ns = {max(modelled.values()) * 1e9:.6g}",
              f"transistor_settling_ns = {max(transistor.values()) * 1e9:.6g}"]
     for (level, direction), value in sorted(modelled.items()):
-        tag = f"{direction}_{level:g}".replace(".", "p")
+        tag = f"{direction}_{level_name(level)}"
         lines.append(f"model_{tag}_ns = {value * 1e9:.6g}")
         lines.append(f"transistor_{tag}_ns = {transistor[level, direction] * 1e9:.6g}")
     for key, value in model.items():
