@@ -487,3 +487,39 @@ patch), which signoff does not count as a catch. The bound is now 10 %,
 well above the 0.9 % to 2.2 % of the sound circuit in the CI run of the
 README's results, and the faulty circuit gives a model settling time of
 724 ns against 756 ns on its transistors.
+
+27 The ripple shift's first averages
+====================================
+
+The first ripple bench took each window's mean with ngspice's own
+`meas ... avg` and a 1 ns step limit. At typical, mid-supply, the 50 MHz
+shifts then depended on the run's settings by up to 60 uV, a fifth of the
+limit, and the two halves of one window differed by 12 uV where the output
+settles within 0.3 us. Two causes. The measure's average takes a window's
+end from the point nearest it, and at 50 MHz the output is still tens of
+millivolts from its mean a few nanoseconds after an edge, so the end moved
+the mean by about 10 uV; an average of the output interpolated onto a
+0.1 ns grid was off by as much. And with 1 ns steps the output's spikes at
+the edges were integrated coarsely. The bench now adds the trapezoids of
+the simulated points between two edges, which are breakpoints of the run,
+so that the points tile each window; and it limits the step to 0.25 ns.
+From there to a 0.1 ns step the 50 MHz shifts moved by 5 and 6 uV, and the
+halves of every window agree to well under 0.1 uV at each corner.
+
+28 Where the output moves under ripple
+======================================
+
+The row is met at every corner with the circuit as it is, so nothing was
+mended; the worst shift is 0.19 mV, with the input at VDD - 0.2 V and the
+ripple on the ground pin (ripple bench at the five corners, section 2 of
+the README). The output's own ripple is larger than the supply's: 140 to
+150 mV peak to peak at 10 MHz for a 100 mV square. Read from the bench's
+waveform at tt_3v3_27, mid-supply: at a VDD edge the output PMOS's gate GP
+lags VDD by about a nanosecond, so that device's source-gate voltage
+changes by most of the edge, while the upper summing nodes FT1 and FT2
+follow VDD at once, and FT2 is tied to OUT by a Miller capacitor. The
+output moves by up to 70 mV and returns to within a millivolt of its mean
+in about 40 ns. Which of these paths carries how much was not separated.
+The row holds the mean; a sample taken within 40 ns of a supply edge also
+carries the edge itself, so the ADC's switching should be kept away from
+the sampling instant.

@@ -590,3 +590,73 @@ def test_measure_outside_run_raises(tmp_path):
 def test_missing_standin_raises(tmp_path):
     with pytest.raises(SimulationError, match="Could not find include file .*standin_absent.spice"):
         bench("loop", "absent", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Output shift under supply ripple
+# ---------------------------------------------------------------------------
+
+RIPPLE = 0.05                              # half of the 100 mVpp square
+SEGMENTS = [("vdd", 10e6), ("vdd", 50e6), ("gnd", 10e6), ("gnd", 50e6)]
+
+
+def rectified_mv(flat, rate, frequency):
+    """Mean of flat x^2 + rate |dx/dt| over a square of +-RIPPLE with EDGE edges, in mV."""
+    # Two edges a period, each a linear ramp whose square averages a third of the plateau's.
+    mean_square = RIPPLE ** 2 * (1 - 2 * EDGE * frequency * 2 / 3)
+    mean_rate = 2 * (2 * RIPPLE) * frequency
+    return 1000 * (flat * mean_square + rate * mean_rate)
+
+
+def ripple_shifts(**params):
+    return {f"shift_{supply}_{round(frequency / 1e6)}m_mv":
+            rectified_mv(params.get(f"flat_{supply}", 0), params.get(f"rate_{supply}", 0), frequency)
+            for supply, frequency in SEGMENTS}
+
+
+# The worst shift is at 50 MHz on VDD, at 50 MHz on ground, or at 10 MHz on
+# ground (the flat term loses a little at 50 MHz to the edges), and has
+# either sign; the offset with no ripple is taken off.
+@pytest.mark.parametrize("params, worst", [
+    ({"rate_vdd": 2e-10, "rate_gnd": -0.5e-10}, "shift_vdd_50m_mv"),
+    ({"rate_vdd": -0.5e-10, "rate_gnd": 2e-10, "ripple_offset": 3e-3}, "shift_gnd_50m_mv"),
+    ({"flat_vdd": -0.08, "flat_gnd": 0.1}, "shift_gnd_10m_mv"),
+    ({"flat_vdd": 0.1, "flat_gnd": -0.12, "ripple_offset": -2e-3}, "shift_gnd_10m_mv"),
+])
+def test_ripple_shift(tmp_path, params, worst):
+    figures = bench("ripple", "ripple", tmp_path, **params)
+    expected = ripple_shifts(**params)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=0.01, abs=2e-4), name
+    assert max(expected, key=lambda name: abs(expected[name])) == worst
+    assert figures["shift_mv"] == pytest.approx(abs(expected[worst]), rel=0.01)
+
+
+@pytest.mark.parametrize("feed_vdd, feed_gnd", [(0.3, 0.7), (0.7, 0.3)])
+def test_ripple_peak_to_peak(tmp_path, feed_vdd, feed_gnd):
+    figures = bench("ripple", "ripple", tmp_path, feed_vdd=feed_vdd, feed_gnd=feed_gnd)
+    assert figures["pp_vdd_10m_mv"] == pytest.approx(1000 * 2 * RIPPLE * feed_vdd, rel=1e-3)
+    assert figures["pp_gnd_50m_mv"] == pytest.approx(1000 * 2 * RIPPLE * feed_gnd, rel=1e-3)
+    assert figures["ripple_pp_mv"] == pytest.approx(1000 * 2 * RIPPLE * max(feed_vdd, feed_gnd), rel=1e-3)
+    assert figures["shift_mv"] == pytest.approx(0, abs=2e-4)
+
+
+# A shift that is still settling within its window gives no figure.
+@pytest.mark.parametrize("settle_tau, settled", [(20e-9, True), (1e-6, False)])
+def test_ripple_needs_settled_shift(tmp_path, settle_tau, settled):
+    figures = bench("ripple", "ripple", tmp_path, rate_gnd=1e-10, settle_tau=settle_tau)
+    assert ("shift_mv" in figures) == settled
+
+
+# A run that stops inside the last window, or before it, must not give a figure.
+@pytest.mark.parametrize("stop", ["9.8u", "9.5u"])
+def test_ripple_window_outside_run_raises(tmp_path, stop):
+    deck = benches.deck("ripple", standin("ripple"), CORNER)
+    assert "tran 0.1n 10u 0 0.25n" in deck
+    with pytest.raises(SimulationError, match="dev_end"):
+        ngspice.run(deck.replace("tran 0.1n 10u 0 0.25n", f"tran 0.1n {stop} 0 0.25n"), tmp_path, "ripple")
+
+
+def test_ripple_standin_missing_pin_raises(tmp_path):
+    with pytest.raises(SimulationError, match="incomplete or empty netlist"):
+        bench("ripple", "short_pin", tmp_path)
