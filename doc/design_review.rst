@@ -346,3 +346,28 @@ of the extraction lies on GP and GN, 12 fF of it between them inside the
 floating pair. The rsil bodies are left floating by Magic's extraction,
 so their capacitance of about 6 fF each to the substrate is missing from
 the Miller nodes.
+
+5 Review of the drawn core
+==========================
+
+The review of the drawn core found eight items, R4-1 to R4-8. The table
+gives those repaired so far, with the run that covers each; R4-1 to R4-3
+and R4-5 to R4-8 are not yet repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 30 32
+
+   * - Id
+     - Finding
+     - Before
+     - After
+   * - R4-4
+     - No row measured the offset shift under fast supply ripple, the
+       headline's condition.
+     - no bench; PSRR at 100 kHz and 1 MHz only
+     - ripple bench and row ripple_offset_shift (at most 0.3 mV): 0.185 mV
+       at its worst in the CI run of the README's results (ff_3v6_m40,
+       input at VDD - 0.2 V, ground ripple at 50 MHz), and 0.188 mV at
+       ss_3v0_m40 run by hand; met with the circuit as it was (design
+       notes 27 and 28)

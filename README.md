@@ -57,23 +57,26 @@ The pins of davit_rail are listed below.
 ## 2 Results
 
 The tables are spec/table.md of the two `signoff run` calls of `.ci/run`
-(signoff 1.6c, JOBS=8), run on 2026-12-26 on a clean clone of the commit
-that added the model, on the committed sizes of the sizing run in Davit-rail
-design notes, note 17, with the replica pair of note 12. davit_input,
-davit_summing and davit_output are simulated on their extracted netlists
-(capacitance only, section 7); davit_bias and davit_trim are schematic,
-which is why signoff marks the buffer's rows "on the schematic". Worst is
-over the five corners (typical, slow and fast at 3.0 V and 3.6 V, -40 C
-and 85 C), the levels and ramps of each row, and the mismatch samples where
-a row has them. Both runs ended SIGNOFF PASS: every row of the buffer is
+(signoff 1.6c), run on 2026-12-26 on a clean clone of the commit that added
+the ripple bench, held to two cores (JOBS=2), on the committed sizes of the
+sizing run in Davit-rail design notes, note 17, with the replica pair of
+note 12. davit_input, davit_summing and davit_output are simulated on their
+extracted netlists (capacitance only, section 7); davit_bias and davit_trim
+are schematic, which is why signoff marks the buffer's rows "on the
+schematic". Worst is over the five corners (typical, slow and fast at 3.0 V
+and 3.6 V, -40 C and 85 C), the levels and ramps of each row, and the
+mismatch samples where a row has them; the ripple row is run at three
+corners (below). Both runs ended SIGNOFF PASS: every row of the buffer is
 met, with its six planted faults caught, and the drawn core is DRC clean,
 LVS matched and catches its layout fault. The model's figures come from the
 Verilog-A model against the same transistors (section 8). The stretch row
 for the output noise is missed at the two hot corners, and signoff prints
 it without gating. The rows from the PSRR with the input at 0.2 V onwards
 are the project's own. The same benches at the crossings of the ranges, on
-the schematic, are in doc/crossings.rst. `.ci/run` took 11 min 6 s on 8
-cores, with 249 tests passed.
+the schematic, are in doc/crossings.rst. With two cores `.ci/run` took
+35 min 12 s, with 260 tests passed, over the 30 minutes that CI is meant to
+take on the smallest machine; the run before the ripple row took 11 min 6 s
+on 8 cores. Every figure except the new row is the same as in that run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -111,6 +114,7 @@ cores, with 249 tests passed.
 | Least current of the smaller output device from 0.2 V to VDD - 0.2 V, 10 kOhm to VDD/2 | at least 10 | 78.827 | uA | ss_3v0_m40 | 78.827 | 102.16 | met on the schematic |
 | Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 11.423 | % | ff_3v6_85 | 0.58369 | 11.423 | met on the schematic |
 | Least current of either half of the output floating pair and of its replica, 0.2 V to VDD - 0.2 V, 10 kOhm | at least 4 | 6.9053 | uA | ff_3v6_85 | 6.9053 | 13.146 | met on the schematic |
+| Largest mean output shift under 100 mVpp square ripple with 1 ns edges on VDD or ground, 10 and 50 MHz | at most 0.3 | 0.1845 | mV | ff_3v6_m40 level=1 | 0.085004 | 0.1845 | met on the schematic |
 | Settling of the Verilog-A model, 1 V steps at 0.2 V, mid-supply and VDD - 0.2 V, both directions, 5 pF | at most 300 | 161.3 | ns | ss_3v0_85 | 120.84 | 161.3 | met on the schematic |
 
 The drawn core's rows are these:
@@ -129,6 +133,34 @@ mismatch at typical 1.13 mV against 1.00 mV, offset sigma 0.44 mV against
 0.39 mV). A seed does not give the same draws on the two netlists, which
 differ in device order and content, and the change lies within the spread
 of a 30-sample estimate (about 13 % for a standard deviation).
+
+The offset under supply ripple is held by the project's row
+ripple_offset_shift (bench/ripple.sp): unity gain, trim pins on the chip's
+rails, 1 kOhm source, 10 kOhm to a clean mid-supply and 5 pF to the board's
+ground, 100 mVpp square ripple with 1 ns edges on VDD and then on the
+ground pin, at 10 MHz and at 50 MHz, in one transient a level. The figure
+is the largest change of the output's mean over whole periods against the
+mean with no ripple. The row runs at three corners in CI, since each
+transient takes 85 to 113 s of one core (CI run above); the other two
+corners were run by hand with `signoff sim signoff/davit_rail.toml ripple
+--corner C -j 3` on the same deck and netlists. The table gives the largest
+shift at each corner and level, with the segment that sets it, and the
+largest peak-to-peak output ripple.
+
+| Corner | Input at 0.2 V | Mid-supply | Input at VDD - 0.2 V | Output ripple | Run |
+|---|---|---|---|---|---|
+| tt_3v3_27  | 0.094 mV (VDD, 10 MHz) | 0.100 mV (ground, 50 MHz) | 0.172 mV (ground, 10 MHz) | 150 mVpp | CI |
+| ss_3v0_85  | 0.103 mV (VDD, 10 MHz) | 0.085 mV (VDD, 50 MHz)    | 0.182 mV (ground, 10 MHz) | 150 mVpp | CI |
+| ff_3v6_m40 | 0.090 mV (VDD, 10 MHz) | 0.133 mV (ground, 50 MHz) | 0.185 mV (ground, 50 MHz) | 148 mVpp | CI |
+| ss_3v0_m40 | 0.116 mV (VDD, 10 MHz) | 0.140 mV (ground, 50 MHz) | 0.188 mV (ground, 10 MHz) | 151 mVpp | by hand |
+| ff_3v6_85  | 0.085 mV (VDD, 10 MHz) | 0.087 mV (VDD, 50 MHz)    | 0.158 mV (ground, 10 MHz) | 145 mVpp | by hand |
+
+Every shift is within 0.3 mV, the least margin 0.11 mV at ss_3v0_m40 with
+the input at VDD - 0.2 V. The output's own ripple, 138 to 151 mV peak to
+peak, is larger than the supply's: at typical each 1 ns edge moves the
+output by up to 70 mV for about 40 ns (design note 28). The means are taken by the
+trapezoid rule between edges with a 0.25 ns step limit, to within about
+6 uV of a 0.1 ns step (design note 27).
 
 ## 3 Use
 
