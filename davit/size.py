@@ -73,6 +73,13 @@ P_CASCODE_DIODE = 1 / 120
 RESISTOR_WIDTH = 12
 BIAS_RESISTOR_WIDTH = 2
 
+# Drawn sizes lie on the kit's 5 nm grid, so the ratioed copies are snapped to it.
+GRID = 5e-9
+
+
+def on_grid(metres):
+    return round(metres / GRID) * GRID
+
 
 def devices(point):
     """{cell: {device: {attribute: value}}} for one point of the space, relaxed values included."""
@@ -103,14 +110,14 @@ def devices(point):
                           "MM1": mirror, "MM2": mirror, "R1": degeneration, "R2": degeneration,
                           "MC1": p_cascode, "MC2": p_cascode, "MFP": float_p},
         "davit_output":  {"MPO": output_p, "MNO": output_n, "MFP": float_p,
-                          "MPR1": {"w": output_p["w"] / QUIESCENT_RATIO},
-                          "MNR1": {"w": output_n["w"] / QUIESCENT_RATIO},
-                          "MPR2": {"w": float_p["w"] / FLOAT_RATIO},
+                          "MPR1": {"w": on_grid(output_p["w"] / QUIESCENT_RATIO)},
+                          "MNR1": {"w": on_grid(output_n["w"] / QUIESCENT_RATIO)},
+                          "MPR2": {"w": on_grid(float_p["w"] / FLOAT_RATIO)},
                           "C1": miller, "C2": miller, "RZ1": zero, "RZ2": zero},
-        "davit_bias":    {"RSB": {"l": point["upper_degeneration_um"] * scale * UM},
-                          "RCB": {"l": point["upper_degeneration_um"] * scale * UM},
-                          "RNB": {"l": point["degeneration_um"] * scale * UM},
-                          "MPC": {"w": p_cascode["w"] * P_CASCODE_DIODE}},
+        "davit_bias":    {"RSB": {"l": on_grid(point["upper_degeneration_um"] * scale * UM)},
+                          "RCB": {"l": on_grid(point["upper_degeneration_um"] * scale * UM)},
+                          "RNB": {"l": on_grid(point["degeneration_um"] * scale * UM)},
+                          "MPC": {"w": on_grid(p_cascode["w"] * P_CASCODE_DIODE)}},
     }
 
 

@@ -68,3 +68,33 @@ def netlists(devices, source=ROOT / "build" / "netlist"):
             text = set_netlist(text, device, attributes)
         texts[cell] = text
     return texts
+
+
+# ---------------------------------------------------------------------------
+# Drawing grid
+# ---------------------------------------------------------------------------
+
+GRID_NM = 5
+SIZE = re.compile(r"(?i)(?<=\s)([wl])=(\S+)")
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+VALUE = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(m|u|n|p)?$")
+
+
+def off_grid(text, grid_nm=GRID_NM):
+    """(device, key, value) of every width and length in a netlist that is off the grid."""
+    found = []
+    device = None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] in "*.":
+            continue
+        if fields[0][0] != "+":
+            device = fields[0]
+        for key, text_value in SIZE.findall(line):
+            match = VALUE.match(text_value)
+            if not match:
+                raise ValueError(f"{device}: {key}={text_value} is not a size")
+            nanometres = float(match[1]) * SCALE[(match[2] or "").lower()] / 1e-9
+            if abs(nanometres / grid_nm - round(nanometres / grid_nm)) > 1e-6:
+                found.append((device, key.lower(), text_value))
+    return found

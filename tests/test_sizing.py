@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from davit import limits, size
+from davit import limits, size, sizes
 from davit.anneal import PENALTY, Result, Space, Variable, anneal, cauchy_step, propose, temperature
 from davit.history import HEADER, RUNS_HEADER, History, read_runs, summary
 from davit.refine import accept, difference, refine
@@ -536,3 +536,40 @@ def test_acceptance_check_picks_the_worst_level(low_level):
     assert worst["iq_out_ratio@tt_3v3_27"] == 1.9
     assert "iq_out_ratio@ff_3v6_85" not in worst
     assert worst["psrr_gnd_db@ss_3v0_85"] == 44.0
+
+
+# ---------------------------------------------------------------------------
+# Drawing grid
+# ---------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+NETLISTS = Path(__file__).parent.parent / "build" / "netlist"
+
+
+def test_off_grid_sizes_are_found_on_continuation_lines_too():
+    found = sizes.off_grid((CASES / "grid_sizes.spice").read_text())
+    assert found == [("XM2", "w", "0.8333u"), ("XM3", "l", "2.002u")]
+
+
+def test_a_size_that_is_not_a_number_fails():
+    with pytest.raises(ValueError, match="XM1"):
+        sizes.off_grid((CASES / "grid_garbled.spice").read_text())
+
+
+def test_every_netlisted_size_is_on_the_grid():
+    paths = sorted(NETLISTS.glob("*.spice"))
+    assert [path.stem for path in paths] == sorted(sizes.CELLS), "build the netlists first (make netlist)"
+    for path in paths:
+        assert sizes.off_grid(path.read_text()) == [], path.name
+
+
+@pytest.mark.parametrize("seed", range(5))
+def test_every_grid_point_of_the_space_draws_on_the_grid(seed):
+    rng = np.random.default_rng(seed)
+    point = {variable.name: variable.values[rng.integers(len(variable.values))] for variable in size.SPACE.variables}
+    for cell, table in size.devices(point).items():
+        for device, attributes in table.items():
+            for key in ("w", "l"):
+                if key in attributes:
+                    nanometres = attributes[key] / 1e-9
+                    assert nanometres / 5 == pytest.approx(round(nanometres / 5), abs=1e-6), (cell, device, key)

@@ -137,7 +137,7 @@ C {lab_pin.sym} 100 980 0 1 {name=p60 sig_type=std_logic lab=VSS}
 N 100 920 200 920 {lab=VSS}
 C {lab_pin.sym} 200 920 0 1 {name=p61 sig_type=std_logic lab=VSS}
 T {VCP sink, 10 uA, 1:1 copy} 10 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 920 0 0 {name=MPC l=0.5u w=0.8333u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 920 0 0 {name=MPC l=0.5u w=0.835u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 920 0 0 {name=p62 sig_type=std_logic lab=VCP}
 N 420 890 420 860 {lab=SC}
 C {lab_pin.sym} 420 860 0 1 {name=p63 sig_type=std_logic lab=SC}
