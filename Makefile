@@ -73,12 +73,15 @@ build/layout/%.gds: layout/%.tcl layout/netlist.tcl $(NETLIST_DIR)/%.spice
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout/$*.log 2>&1 || true
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
 
-# Magic's extraction (signoff extract runs the match too), fingers joined
+# Magic's extraction (signoff extract runs the match too), fingers joined,
+# with the wells off VDD that the layout script wrote
 extract: $(EXTRACTED)
+
+WELLS_davit_input := build/layout/davit_input.wells
 
 build/extracted/%.joined.spice: build/layout/%.gds $(NETLIST_DIR)/%.spice davit/extract.py
 	$(SIGNOFF) extract signoff/davit_core.toml $* -D joined= --out build/extract.$*
-	$(PYTHON) -m davit.extract build/extracted/$*.spice $(NETLIST_DIR)/$*.spice $@
+	$(PYTHON) -m davit.extract build/extracted/$*.spice $(NETLIST_DIR)/$*.spice $@ $(WELLS_$*)
 
 # ---------------------------------------------------------------------------
 # Verilog-A model, compiled for ngspice

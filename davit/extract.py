@@ -2,8 +2,10 @@
 # extract.py    Extracted leaf with its fingers joined, named as drawn
 # ---------------------------------------------------------------------------
 """Joins the fingers of Magic's extracted netlist of a drawn leaf into the
-devices of its schematic, keeps every extracted capacitance, and gives each
-device its schematic name.
+devices of its schematic, keeps the extracted capacitances, and gives each
+device its schematic name. It also adds two capacitances that the kit's
+extraction leaves off the circuit's nets: each resistor body's capacitance
+to substrate, and the junction of a well that is not on VDD.
 
 Magic extracts each finger as a device of its own (X0, X1, ...) and may swap
 drain and source of a finger. Fingers with the same model, length, gate, bulk
@@ -13,7 +15,21 @@ terminals on one net) and resistors with both ends on one net carry no signal
 and are left out, as LVS leaves them out. Anything else that matches no
 schematic device, or a schematic device that is not found, is an error.
 
-    python3 -m davit.extract EXTRACTED SCHEMATIC OUT
+Magic extracts each rppd and rsil body as a net of its own, held by an
+Rfloat, with its capacitance to substrate on it, where it loads nothing. That
+capacitance is taken off the floating net and put half at each terminal, as
+the kit's extraction deck itself suggests. The floating nets are not tied to
+their resistors in the netlist, so the sum that comes off them is shared out
+in proportion to each body's figure from the deck (poly area and perimeter).
+The deck's figures must give that sum to within a tenth, or the extraction
+has changed.
+
+A PMOS well on a net other than VDD gets no capacitance to substrate either.
+Its rectangle, written by the layout script, is given the capacitance of the
+kit's junction model of an n-type well over the p-substrate (ddnwpsub in the
+kit's diode library).
+
+    python3 -m davit.extract EXTRACTED SCHEMATIC OUT [WELLS]
 """
 
 import math
@@ -23,6 +39,22 @@ from collections import OrderedDict
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 TWO_TERMINAL = ("rppd", "rsil", "rhigh", "cap_cmim")
+
+# The kit's Magic extraction deck, poly to substrate (allpoly)
+POLY_AREA_CAP = 87.433e-18       # F/um2
+POLY_PERIMETER_CAP = 44.537e-18  # F/um
+BODY_AGREEMENT = 0.1
+RESISTORS = ("rppd", "rsil", "rhigh")
+# The kit's n-well to p-substrate junction (ddnwpsub in its diode library,
+# capacitance terms at xd = 0): (zero-bias figure, grading, built-in volts)
+# for the area in F/um2, the edge in F/um, and the corners in F. signoff takes
+# only kit devices, resistors and capacitors in an extraction, so the junction
+# is a capacitor at 1 V of reverse bias, about the least that TP sees (a PMOS
+# gate-source voltage above an input at 0.2 V), where it is largest.
+WELL_AREA = (70.13e-18, 0.3874, 0.3357)
+WELL_EDGE = (471.3008e-18, 0.2842892, 0.6372219)
+WELL_CORNERS = (389.8354e-18 * 14.4, 0.3029153, 0.51)
+WELL_BIAS = 1.0
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 
@@ -203,6 +235,110 @@ def join_capacitor_units(instance, snets, model, sparams, members):
     return "\n".join(lines)
 
 
+# ---------------------------------------------------------------------------
+# Resistor bodies and wells
+# ---------------------------------------------------------------------------
+
+def body_capacitance(params):
+    width = number(params["w"]) * 1e6
+    length = number(params["l"]) * 1e6
+    return POLY_AREA_CAP * width * length + POLY_PERIMETER_CAP * 2 * (width + length)
+
+
+def resistor_bodies(fingers, capacitances, schematic_devices=()):
+    """(lines, capacitances left, extracted farads, computed farads) with each
+    body's capacitance moved from its floating net onto its terminals, named
+    after the schematic's resistor where there is one."""
+    names = {device_key(instance, model, nets, params): instance
+             for instance, nets, model, params in schematic_devices if model in RESISTORS}
+    resistors = [(names.get(device_key(instance, model, nets, params), instance), nets, params)
+                 for instance, nets, model, params in fingers if model in RESISTORS]
+    if not resistors:
+        return [], capacitances, 0.0, 0.0
+    substrates = {nets[2].upper() for _, nets, _ in resistors if len(nets) > 2}
+    if len(substrates) != 1 or any(len(nets) < 3 for _, nets, _ in resistors):
+        raise ExtractError("the resistors do not share one substrate terminal")
+    substrate = substrates.pop()
+
+    floating = set()
+    for line in capacitances:
+        words = line.split()
+        if words[0].lower().startswith("rfloat"):
+            floating.add(words[1].upper())
+    kept, extracted = [], 0.0
+    for line in capacitances:
+        words = line.split()
+        ends = {words[1].upper(), words[2].upper()}
+        if words[0][0] in "cC" and ends & floating and substrate in ends:
+            extracted += number(words[3])
+        else:
+            kept.append(line)
+
+    computed = sum(body_capacitance(params) for _, _, params in resistors)
+    if abs(extracted - computed) > BODY_AGREEMENT * computed:
+        raise ExtractError(f"resistor bodies: {extracted * 1e15:.4g} fF on floating nets, "
+                           f"{computed * 1e15:.4g} fF from the deck's poly figures")
+
+    # Each body takes its share of the extracted sum; a dummy's stays on the substrate.
+    lines = []
+    for instance, nets, params in resistors:
+        farads = body_capacitance(params) * extracted / computed
+        for net in nets[:2]:
+            if net.upper() != substrate:
+                lines.append(f"Cbody_{instance.removeprefix('X')}_{net} {net} {substrate} {farads / 2:.6g}")
+    return lines, kept, extracted, computed
+
+
+# The deck's allpoly alias holds the FET types, so Magic also counts every
+# gate's area as poly capacitance to substrate, which the models hold already.
+def gate_share(fingers, capacitances):
+    """(farads of gate area counted as poly, farads of every extracted capacitance)."""
+    gates = sum(POLY_AREA_CAP * number(params["w"]) * number(params["l"]) * 1e12
+                for _, _, model, params in fingers if model in MOS)
+    total = sum(number(line.split()[3]) for line in capacitances if line[0] in "cC")
+    return gates, total
+
+
+def read_wells(path):
+    """[(net, width um, length um)] from lines 'NET X1 Y1 X2 Y2' in microns."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ExtractError(f"cannot read {path}: {error}") from error
+    wells = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if len(words) != 5:
+            raise ExtractError(f"{path}: cannot read '{line}'")
+        x1, y1, x2, y2 = (number(word) for word in words[1:])
+        if x2 <= x1 or y2 <= y1:
+            raise ExtractError(f"{path}: '{line}' is not a rectangle")
+        wells.append((words[0], x2 - x1, y2 - y1))
+    if not wells:
+        raise ExtractError(f"{path} holds no well")
+    return wells
+
+
+def junction(figures, bias=WELL_BIAS):
+    zero_bias, grading, built_in = figures
+    return zero_bias * (1 + bias / built_in) ** -grading
+
+
+def well_capacitance(width, length):
+    return (junction(WELL_AREA) * width * length + junction(WELL_EDGE) * 2 * (width + length)
+            + junction(WELL_CORNERS))
+
+
+def well_lines(wells, ports, substrate):
+    """Each well's junction to substrate, as a capacitor with the kit's figures."""
+    if substrate.upper() not in {port.upper() for port in ports}:
+        raise ExtractError(f"the substrate {substrate} is not a port")
+    return [f"Cwell_{net} {net} {substrate} {well_capacitance(width, length):.6g}" for net, width, length in wells]
+
+
 def write(path, cell, ports, lines, capacitances, dropped, source):
     with open(path, "w") as handle:
         handle.write(f"* {cell}, extracted by Magic, fingers joined by davit.extract\n")
@@ -214,16 +350,27 @@ def write(path, cell, ports, lines, capacitances, dropped, source):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        cell, ports, lines, capacitances, dropped = join(read_subckt(argv[1]), read_subckt(argv[2]))
-        write(argv[3], cell, ports, lines, capacitances, dropped, argv[1])
+        extracted, schematic = read_subckt(argv[1]), read_subckt(argv[2])
+        cell, ports, lines, capacitances, dropped = join(extracted, schematic)
+        bodies, capacitances, on_floating, computed = resistor_bodies(extracted[2], capacitances, schematic[2])
+        wells = well_lines(read_wells(argv[4]), ports, "VSS") if len(argv) == 5 else []
+        write(argv[3], cell, ports, lines + wells, bodies + capacitances, dropped, argv[1])
     except ExtractError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
     print(f"{cell}: {len(lines)} devices, {len(capacitances)} capacitances, {dropped} dummies left out")
+    gates, total = gate_share(extracted[2], extracted[3])
+    print(f"{cell}: gate area counted as poly to substrate {gates * 1e15:.4g} fF "
+          f"of {total * 1e15:.4g} fF extracted ({100 * gates / total:.1f} %)")
+    if bodies or on_floating:
+        print(f"{cell}: resistor bodies {on_floating * 1e15:.4g} fF extracted on floating nets, "
+              f"{computed * 1e15:.4g} fF from the deck's figures, moved onto {len(bodies)} terminals")
+    for line in wells:
+        print(f"{cell}: well junction {line}")
     return 0
 
 

@@ -218,11 +218,19 @@ foreach row {0 1} {
 set pdrains [dict create MP1 FB1 MP2 FB2 source TP]
 set pgates [dict create MP1 INN MP2 INP]
 set y [expr {[dict get [lindex $rows end] top] + $gap}]
+set pair_bottom $y
 foreach row {0 1} {
     lappend rows [draw_row sg13_hv_pmos $finger(MP1) $length(MP1) 0 $y \
         [pair_units P MP1 MP2 $fingers(MP1) $pdrains $pgates TP $row] TP $bus_left]
     set y [dict get [lindex $rows end] top]
 }
+
+# The pair's well reaches 0.77 um past the ring centre lines. Its rectangle
+# goes to the extraction's join, which gives it the kit's junction to
+# substrate, since Magic extracts none.
+set well_inset 0.77
+set pair_well [list [expr {-$well_inset}] [expr {$pair_bottom - $well_inset}] \
+    [expr {[dict get [lindex $rows end] end] + $well_inset}] [expr {$y + $well_inset}]]
 
 # PMOS tail on top, in a well on VDD
 set y [expr {$y + $gap}]
@@ -246,6 +254,10 @@ foreach net {VSS VDD FT1 FT2 FB1 FB2 INN INP VBN VBP} {
 # ---------------------------------------------------------------------------
 
 file mkdir build/layout
+set wells [open build/layout/davit_input.wells w]
+puts $wells "* davit_input wells off VDD, in um, written by layout/davit_input.tcl"
+puts $wells "TP [join [lmap value $pair_well {format %.3f $value}] { }]"
+close $wells
 select top cell
 gds write build/layout/davit_input.gds
 quit -noprompt
