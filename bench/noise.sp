@@ -49,5 +49,9 @@ let noise_out_uv = 1e6*noise2.onoise_total
 let rppd_power = integ(onoise_n.xdut.xsumming.xr1.nr1^2 + onoise_n.xdut.xsumming.xr2.nr1^2)
 let noise_rppd_uv = 1e6*sqrt(rppd_power[length(rppd_power) - 1])
 print noise_in_nv noise_out_uv noise_rppd_uv
+
+* Every device's output spectrum, for the blocks' shares (davit/noise.py)
+setplot noise1
+write noise_spectra.raw
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from davit import benches, corners, ngspice
+from davit import benches, corners, ngspice, noise
 from davit.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
@@ -493,6 +493,20 @@ def test_noise(tmp_path, noise_res, rppd_gain):
     assert figures["noise_out_uv"] == pytest.approx(1e6 * math.sqrt(filtered_power(total, corner)), rel=0.01)
     assert figures["noise_rppd_uv"] == pytest.approx(
         1e6 * math.sqrt(filtered_power(rppd_gain ** 2 * rppd, corner)), rel=0.01, abs=1e-3)
+
+
+# The deck writes every device's spectrum, from which each block's share is
+# taken: the two rppd under xsumming, and the series resistor in davit_rail.
+def test_noise_of_each_block(tmp_path):
+    rppd = rppd_resistance(tmp_path / "r1", "2u", "10u") + rppd_resistance(tmp_path / "r2", "2u", "5u")
+    corner = 1 / (2 * math.pi * 10e3 * CLOAD)
+    figures = bench("noise", "noise", tmp_path / "bench", noise_res=10e3, rppd_gain=3)
+    blocks, whole = noise.block_noise(noise.read_raw(tmp_path / "bench" / "noise_spectra.raw"))
+    assert sorted(blocks) == ["summing", "top"]
+    assert 1e6 * blocks["summing"] == pytest.approx(figures["noise_rppd_uv"], rel=1e-3)
+    assert 1e6 * blocks["summing"] == pytest.approx(1e6 * math.sqrt(filtered_power(9 * rppd, corner)), rel=0.01)
+    assert 1e6 * blocks["top"] == pytest.approx(1e6 * math.sqrt(filtered_power(10e3, corner)), rel=0.01)
+    assert 1e6 * whole == pytest.approx(figures["noise_out_uv"], rel=1e-3)
 
 
 def test_noise_without_rppd_raises(tmp_path):
