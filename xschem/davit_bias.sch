@@ -130,19 +130,19 @@ T {upper_ratio x RS1, same drop} 650 600 0 0 0.25 0.25 {}
 T {Wide-swing cascode levels} 0 780 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 920 0 0 {name=MN2 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 920 0 0 {name=p58 sig_type=std_logic lab=IBIAS}
-N 100 890 100 860 {lab=VCP}
-C {lab_pin.sym} 100 860 0 1 {name=p59 sig_type=std_logic lab=VCP}
+N 100 890 100 860 {lab=VCP0}
+C {lab_pin.sym} 100 860 0 1 {name=p59 sig_type=std_logic lab=VCP0}
 N 100 950 100 980 {lab=VSS}
 C {lab_pin.sym} 100 980 0 1 {name=p60 sig_type=std_logic lab=VSS}
 N 100 920 200 920 {lab=VSS}
 C {lab_pin.sym} 200 920 0 1 {name=p61 sig_type=std_logic lab=VSS}
 T {VCP sink, 10 uA, 1:1 copy} 10 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 920 0 0 {name=MPC l=0.5u w=0.835u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 920 0 0 {name=p62 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 380 920 0 0 {name=p62 sig_type=std_logic lab=VCP0}
 N 420 890 420 860 {lab=SC}
 C {lab_pin.sym} 420 860 0 1 {name=p63 sig_type=std_logic lab=SC}
-N 420 950 420 980 {lab=VCP}
-C {lab_pin.sym} 420 980 0 1 {name=p64 sig_type=std_logic lab=VCP}
+N 420 950 420 980 {lab=VCP0}
+C {lab_pin.sym} 420 980 0 1 {name=p64 sig_type=std_logic lab=VCP0}
 N 420 920 520 920 {lab=VDD}
 C {lab_pin.sym} 520 920 0 1 {name=p65 sig_type=std_logic lab=VDD}
 T {MC1 at 1/120 width, Vov sets MS1 margin} 330 1000 0 0 0.25 0.25 {}
@@ -156,15 +156,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1040 920 0 0 {name=MP3 l=4u w=20u ng=1 m=1 model=
 C {lab_pin.sym} 1020 920 0 0 {name=p68 sig_type=std_logic lab=VBP}
 N 1060 890 1060 860 {lab=VDD}
 C {lab_pin.sym} 1060 860 0 1 {name=p69 sig_type=std_logic lab=VDD}
-N 1060 950 1060 980 {lab=VCN}
-C {lab_pin.sym} 1060 980 0 1 {name=p70 sig_type=std_logic lab=VCN}
+N 1060 950 1060 980 {lab=VCN0}
+C {lab_pin.sym} 1060 980 0 1 {name=p70 sig_type=std_logic lab=VCN0}
 N 1060 920 1160 920 {lab=VDD}
 C {lab_pin.sym} 1160 920 0 1 {name=p71 sig_type=std_logic lab=VDD}
 T {VCN source, 10 uA, 1:1 copy} 970 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 920 0 0 {name=MNC l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 920 0 0 {name=p72 sig_type=std_logic lab=VCN}
-N 1380 890 1380 860 {lab=VCN}
-C {lab_pin.sym} 1380 860 0 1 {name=p73 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1340 920 0 0 {name=p72 sig_type=std_logic lab=VCN0}
+N 1380 890 1380 860 {lab=VCN0}
+C {lab_pin.sym} 1380 860 0 1 {name=p73 sig_type=std_logic lab=VCN0}
 N 1380 950 1380 980 {lab=SN}
 C {lab_pin.sym} 1380 980 0 1 {name=p74 sig_type=std_logic lab=SN}
 N 1380 920 1480 920 {lab=VSS}
@@ -195,6 +195,19 @@ C {lab_pin.sym} 420 1380 0 1 {name=p84 sig_type=std_logic lab=VSS}
 N 420 1320 520 1320 {lab=VSS}
 C {lab_pin.sym} 520 1320 0 1 {name=p85 sig_type=std_logic lab=VSS}
 T {VBT diode, 16 trim units fed 0.7 uA} 330 1400 0 0 0.25 0.25 {}
+T {Cascode line filters} 960 1180 0 0 0.5 0.5 {}
+C {sg13g2_pr/rhigh.sym} 1040 1320 0 0 {name=RFP w=0.5u l=170u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N 1040 1290 1040 1260 {lab=VCP0}
+C {lab_pin.sym} 1040 1260 0 1 {name=p200 sig_type=std_logic lab=VCP0}
+N 1040 1350 1040 1380 {lab=VCP}
+C {lab_pin.sym} 1040 1380 0 1 {name=p201 sig_type=std_logic lab=VCP}
+T {500 kOhm, with DCP a 0.24 MHz pole on the diode's noise} 970 1400 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1680 1320 0 0 {name=RFN w=0.5u l=170u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+N 1680 1290 1680 1260 {lab=VCN0}
+C {lab_pin.sym} 1680 1260 0 1 {name=p202 sig_type=std_logic lab=VCN0}
+N 1680 1350 1680 1380 {lab=VCN}
+C {lab_pin.sym} 1680 1380 0 1 {name=p203 sig_type=std_logic lab=VCN}
+T {as RFP, with DCN} 1610 1400 0 0 0.25 0.25 {}
 T {Decoupling} 0 1580 0 0 0.5 0.5 {}
 T {cap_cmim to the rail each line follows, so that bias noise above the loop bandwidth is shunted} 0 1615 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 80 1720 0 0 {name=DBP model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
@@ -294,4 +307,14 @@ N 40 2290 40 2270 {lab=SN}
 C {lab_pin.sym} 40 2270 0 1 {name=p120 sig_type=std_logic lab=SN}
 N 40 2350 40 2370 {lab=VSS}
 C {lab_pin.sym} 40 2370 0 1 {name=p121 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 160 2320 0 0 {name=CW_VCP0 model=cparasitic C=5f spiceprefix=X}
+N 160 2290 160 2270 {lab=VCP0}
+C {lab_pin.sym} 160 2270 0 1 {name=p204 sig_type=std_logic lab=VCP0}
+N 160 2350 160 2370 {lab=VSS}
+C {lab_pin.sym} 160 2370 0 1 {name=p205 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 280 2320 0 0 {name=CW_VCN0 model=cparasitic C=5f spiceprefix=X}
+N 280 2290 280 2270 {lab=VCN0}
+C {lab_pin.sym} 280 2270 0 1 {name=p206 sig_type=std_logic lab=VCN0}
+N 280 2350 280 2370 {lab=VSS}
+C {lab_pin.sym} 280 2370 0 1 {name=p207 sig_type=std_logic lab=VSS}
 T {sizes written by make size (sizing/history.csv, seed 1): MPC, RCB, RNB, RSB} -480 -480 0 0 0.3 0.3 {}
