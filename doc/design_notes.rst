@@ -523,3 +523,44 @@ in about 40 ns. Which of these paths carries how much was not separated.
 The row holds the mean; a sample taken within 40 ns of a supply edge also
 carries the edge itself, so the ADC's switching should be kept away from
 the sampling instant.
+
+29 Output noise from the cascode bias lines
+===========================================
+
+The output noise stretch row (60 uV, 1 Hz to 100 MHz) was missed at
+ss_3v0_85 and ff_3v6_85, with 67.5 uV at ff_3v6_85. The noise bench's
+block shares (davit/noise.py, run by hand at ff_3v6_85) put 27 % of the
+power in the bias generator, 46 % in the summing stage, 18 % in the input
+pairs and 8 % in the output stage, and 80 % of it above 10 MHz, where the
+loop no longer holds the output. Within the bias generator the largest
+sources were the devices that make the cascode lines VCP and VCN: the
+10 uA current sources MN2 and MP3 and the diodes MPC and MNC. Each line was
+held by its diode alone, some tens of kOhm, with its 1.4 pF cap_cmim, a
+pole near 2.5 MHz, so the diodes' noise reached the cascode gates across
+the band where the output noise is made. Each line is now fed from its
+diode through a 500 kOhm rhigh (0.5 um by 170 um), which with the same cap
+puts the pole near 0.24 MHz; no DC current flows in it. By hand at
+ff_3v6_85 the bias share fell from 35.2 to 15.7 uV and the output noise to
+59.7 uV, and at ss_3v0_85 from 63.1 to 56.6 uV (500 kOhm as an ideal
+resistor). 200 kOhm gave 60.0 uV at ff_3v6_85, and filtering VBS as well
+took off only another 0.1 uV. The start-up time at ss_3v0_m40 grew from
+0.74 to 1.9 us (limit 20 us); the ripple shift at ff_3v6_m40 stayed at
+0.185 mV and the gain margin at ss_3v0_85 at 14.4 dB. What remains is
+mostly the summing stage's output-side cascodes MC2 and MD2 (12.5 % of
+the power each), whose sources carry the Miller capacitors, so their noise
+reaches the output directly above the loop's bandwidth.
+
+30 A junction in the extracted netlist
+======================================
+
+The n-well of the input PMOS pair, on the tail node TP, gets no capacitance
+to substrate from Magic. A first join wrote it as an instance of the kit's
+own junction subcircuit (ddnwpsub in the diode library, which the kit's
+corner files load), and signoff refused the netlist (ddnwpsub is not
+defined, for signoff); a diode element with the kit's junction figures
+restated was refused as no kit device, resistor or capacitor. signoff
+accepts only those in an extraction, so the well is a capacitor, taken from
+the kit's figures at 1 V of reverse bias, about the least that TP sees,
+where the junction's capacitance is largest: 127 fF for the pair's well of
+62.2 um by 23.9 um, against 191 fF at zero bias and 95 fF at 3 V. The
+capacitance does not follow TP as the input moves.

@@ -73,11 +73,15 @@ def test_bias_copies_follow_the_sizes():
     table = size.devices(point)
     bias, output = table["davit_bias"], table["davit_output"]
 
-    # Same drop: 14 times the current through 14 times the resistance at a sixth of the width
-    assert bias["RSB"]["l"] == pytest.approx(20.5e-6 * 14 * 2 / 12)
+    # Same drop: 14 times the current through 14 times the resistance at a sixth
+    # of the width, snapped to the 5 nm grid (47.8333 um drawn as 47.835 um)
+    half_grid = 2.5e-9
+    assert bias["RSB"]["l"] == pytest.approx(20.5e-6 * 14 * 2 / 12, abs=half_grid)
+    assert bias["RSB"]["l"] == pytest.approx(47.835e-6, abs=1e-12)
     assert bias["RCB"]["l"] == pytest.approx(bias["RSB"]["l"])
-    assert bias["RNB"]["l"] == pytest.approx(30e-6 * 14 * 2 / 12)
-    assert bias["MPC"]["w"] == pytest.approx(100e-6 / 120)
+    assert bias["RNB"]["l"] == pytest.approx(30e-6 * 14 * 2 / 12, abs=half_grid)
+    assert bias["MPC"]["w"] == pytest.approx(100e-6 / 120, abs=half_grid)
+    assert bias["MPC"]["w"] == pytest.approx(0.835e-6, abs=1e-12)
     assert table["davit_summing"]["MS1"]["ng"] == 28
     assert output["MPR1"]["w"] == pytest.approx(160e-6 / 16)
     assert output["MNR1"]["w"] == pytest.approx(80e-6 / 16)
