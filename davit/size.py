@@ -37,15 +37,17 @@ log = logging.getLogger("davit.sizing")
 # 10 um at L 2 um), PMOS pair WL 240 um2 (24 fingers of 10 um at L 1 um),
 # lower mirror 32 fingers at L 4 um, degeneration 12 um wide, tails of 80 uA
 # or more. Tails and upper sources are multiples of the 10 uA bias diodes.
-# Resistor lengths and the Miller side are relaxed for the refinement; finger
-# counts and current ratios stay whole.
+# The lower mirror moves in steps of 12 fingers (36, 48, 60), so that each
+# device is an even number of six-finger units, split equally over the two
+# crossed rows of its layout. Resistor lengths and the Miller side are relaxed
+# for the refinement; finger counts and current ratios stay whole.
 SPACE = anneal.Space([
     anneal.Variable.grid("n_pair_fingers",        20,   28,   1),
     anneal.Variable.grid("p_pair_fingers",        24,   40,   1),
     anneal.Variable.grid("tail_ratio",            8,    10,   1),
     anneal.Variable.grid("upper_ratio",           12,   16,   1),
     anneal.Variable.grid("upper_degeneration_um", 8,    32,   1, relax=True),
-    anneal.Variable.grid("mirror_fingers",        32,   60,   1),
+    anneal.Variable.grid("mirror_fingers",        32,   60,   12),
     anneal.Variable.grid("degeneration_um",       16,   40,   1, relax=True),
     anneal.Variable.grid("p_cascode_fingers",     8,    16,   1),
     anneal.Variable.grid("output_p_fingers",      10,   20,   1),

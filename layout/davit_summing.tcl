@@ -45,17 +45,20 @@ proc stack {x y low high} {
     }
 }
 
-# Metal4 riser from one Metal3 strap to another, with via3 at both ends
-proc riser {x y1 y2} {
-    global riser_half strap_half
+# Metal4 riser from one Metal3 strap to another, with via3 at both ends and
+# on each strap in through. Every riser is kept for the spacing check.
+set risers {}
+proc riser {x y1 y2 {through {}}} {
+    global riser_half strap_half risers
     set low  [expr {min($y1, $y2)}]
     set high [expr {max($y1, $y2)}]
     paint_box m4 [expr {$x - $riser_half}] [expr {$low - $strap_half}] \
         [expr {$x + $riser_half}] [expr {$high + $strap_half}]
-    foreach y [list $y1 $y2] {
+    foreach y [concat [list $y1 $y2] $through] {
         paint_box via3 [expr {$x - $riser_half}] [expr {$y - 0.2}] \
             [expr {$x + $riser_half}] [expr {$y + 0.2}]
     }
+    lappend risers [list $x [expr {$low - $strap_half}] [expr {$high + $strap_half}]]
 }
 
 proc strap {x1 x2 y} {
@@ -153,57 +156,76 @@ proc net_of {name terminal} {
 }
 
 # Fingers of a matched-pair unit: the largest divisor of the finger count up
-# to six, preferring an even number of units so that ABBA closes.
+# to six that gives each device an even number of units, so that the two rows
+# of the pair hold the same number of units of each device.
 proc unit_fingers {fingers} {
-    foreach even {1 0} {
-        for {set unit 6} {$unit >= 1} {incr unit -1} {
-            if {$fingers % $unit} continue
-            if {$even && ($fingers / $unit) % 2} continue
-            return $unit
-        }
+    for {set unit 6} {$unit >= 1} {incr unit -1} {
+        if {$fingers % $unit == 0 && ($fingers / $unit) % 2 == 0} { return $unit }
     }
+    error "$fingers fingers do not split into an even number of units a device"
 }
 
-# ABBA order for a count of units of each device
-proc interleave {first second count} {
+# Order of one row of a pair drawn over two rows, count units of each device
+# a row. An even count gives ABBA over BAAB, an odd count ABAB over BABA;
+# both put the two centroids on one point.
+proc crossed_order {first second count row} {
+    if {$row} { lassign [list $second $first] first second }
     set order {}
     for {set index 0} {$index < 2 * $count} {incr index} {
-        lappend order [expr {($index % 4 == 0 || $index % 4 == 3) ? $first : $second}]
+        if {$count % 2} {
+            set takes_first [expr {$index % 2 == 0}]
+        } else {
+            set takes_first [expr {$index % 4 == 0 || $index % 4 == 3}]
+        }
+        lappend order [expr {$takes_first ? $first : $second}]
     }
     return $order
 }
 
-# Matched row: dummies at both ends, units of the pair interleaved, centred
-# on x = 0. Returns the device dicts left to right.
-proc matched_row {first second mid} {
+# Bottoms of the two rows of a matched pair and the top of the upper one
+proc pair_rows {probe bottom} {
+    global row_space
+    set lower [snap $bottom]
+    set upper [snap [expr {$lower + [dict get $probe height] + $row_space}]]
+    return [list $lower $upper [expr {$upper + [dict get $probe height]}]]
+}
+
+# One row of a matched pair: dummies at both ends, the units in crossed order,
+# centred on x = 0. Returns the device dicts left to right.
+proc matched_row {first second row bottom} {
     global unit_gap
     lassign [generator_sizes $first] model w l fingers
+    if {[generator_sizes $second] ne [list $model $w $l $fingers]} {
+        error "$first and $second differ, and a pair must be drawn from equal units"
+    }
     set unit [unit_fingers $fingers]
-    set order [concat dummy [interleave $first $second [expr {$fingers / $unit}]] dummy]
+    set mid [expr {$bottom + [dict get [probe $model $w $l $unit] mid]}]
+    set count [expr {$fingers / $unit / 2}]
+    set order [concat dummy [crossed_order $first $second $count $row] dummy]
     set total [expr {([llength $order] - 1) * $unit_gap}]
     foreach entry $order {
         set nf [expr {$entry eq "dummy" ? 2 : $unit}]
         set total [expr {$total + [mos_width $model $w $l $nf]}]
     }
     set x [expr {-$total / 2.0}]
-    set row {}
-    set count 0
+    set cells {}
+    set index 0
     foreach entry $order {
-        incr count
+        incr index
         if {$entry eq "dummy"} {
             # Two fingers of the unit's width and length give the end units
             # the same poly and diffusion surroundings as the inner ones.
             set bulk [net_of $first b]
-            set cell [place_mos ${first}_dummy$count $model $w $l 2 $x $mid $bulk $bulk]
+            set cell [place_mos ${first}_dummy_r${row}_$index $model $w $l 2 $x $mid $bulk $bulk]
         } else {
-            set cell [place_mos ${entry}_$count $model $w $l $unit $x $mid \
+            set cell [place_mos ${entry}_r${row}_$index $model $w $l $unit $x $mid \
                 [net_of $entry s] [net_of $entry d]]
         }
         dict set cell role $entry
-        lappend row $cell
+        lappend cells $cell
         set x [expr {[dict get $cell right] + $unit_gap}]
     }
-    return $row
+    return $cells
 }
 
 # Gate strips of the units joined on Metal1, tapped up to Metal3 in the gap
@@ -351,9 +373,9 @@ set lower_top [dict get [lindex $lower_resistors 0] ring_top]
 set nring_bottom [expr {$lower_top + 2.0}]
 lassign [generator_sizes MM1] model w l fingers
 set mirror_probe [probe $model $w $l [unit_fingers $fingers]]
-set mirror_mid [expr {$nring_bottom + $ring_space + [dict get $mirror_probe mid]}]
-set mirror [matched_row MM1 MM2 $mirror_mid]
-set mirror_top [expr {$mirror_mid - [dict get $mirror_probe mid] + [dict get $mirror_probe height]}]
+lassign [pair_rows $mirror_probe [expr {$nring_bottom + $ring_space}]] bottom upper_bottom mirror_top
+set mirror [list [matched_row MM1 MM2 0 $bottom] [matched_row MM1 MM2 1 $upper_bottom]]
+set mirror_channel [expr {$upper_bottom - $row_space / 2.0}]
 
 # ---------------------------------------------------------------------------
 # Lower cascodes and replica NMOS
@@ -409,9 +431,9 @@ foreach device [list $mfp $mc1 $mc2] {
 
 lassign [generator_sizes MS1] model w l fingers
 set source_probe [probe $model $w $l [unit_fingers $fingers]]
-set source_mid [expr {$upper_top + $row_space + [dict get $source_probe mid]}]
-set sources [matched_row MS1 MS2 $source_mid]
-set source_top [expr {$source_mid - [dict get $source_probe mid] + [dict get $source_probe height]}]
+lassign [pair_rows $source_probe [expr {$upper_top + $row_space}]] bottom upper_bottom source_top
+set sources [list [matched_row MS1 MS2 0 $bottom] [matched_row MS1 MS2 1 $upper_bottom]]
+set source_channel [expr {$upper_bottom - $row_space / 2.0}]
 set pring_top [expr {$source_top + $ring_space}]
 
 set upper_resistors [resistor_row RS1 RS2 [expr {$pring_top + 3.0}]]
@@ -432,10 +454,10 @@ proc extent {cells} {
     return [list $left $right]
 }
 
-lassign [extent [concat $mirror [list $mnx $mfn $md1 $md2]]] left right
+lassign [extent [concat {*}$mirror [list $mnx $mfn $md1 $md2]]] left right
 set nring_left [expr {$left - $ring_space}]
 set nring_right [expr {$right + $ring_space}]
-lassign [extent [concat $sources [list $mfp $mc1 $mc2]]] left right
+lassign [extent [concat {*}$sources [list $mfp $mc1 $mc2]]] left right
 set pring_left [expr {$left - $ring_space}]
 set pring_right [expr {$right + $ring_space}]
 set edge_left [expr {min($nring_left, $pring_left) - 0.77 - $edge_space}]
@@ -451,12 +473,24 @@ proc widen_ring {type x1 y1 x2 y2} {
     paint_box $type $x1 [expr {$y2 - 0.25}] $x2 [expr {$y2 - 0.1}]
 }
 
+# A tie across a ring between the two rows of a pair, drawn as the kit draws
+# a ring side and 0.4 um wide as widen_ring leaves the sides. It keeps the
+# inner rows within the 20 um of LU.b and holds the pair's bulk the same on
+# both rows.
+proc ring_tie {contact diffusion x1 x2 y} {
+    paint_box m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    paint_box $contact [expr {$x1 + 0.5}] [expr {$y - 0.08}] [expr {$x2 - 0.5}] [expr {$y + 0.08}]
+    paint_box $diffusion $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
 box values [snap $nring_left] [snap $nring_bottom] [snap $nring_right] [snap $nring_top]
 sg13g2::hvsubconn_guard_draw
 widen_ring hvpsd $nring_left $nring_bottom $nring_right $nring_top
+ring_tie hvpsc hvpsd $nring_left $nring_right $mirror_channel
 box values [snap $pring_left] [snap $pring_bottom] [snap $pring_right] [snap $pring_top]
 sg13g2::hvnwell_draw
 widen_ring hvnsd $pring_left $pring_bottom $pring_right $pring_top
+ring_tie hvnsc hvnsd $pring_left $pring_right $source_channel
 
 # ---------------------------------------------------------------------------
 # Rails
@@ -538,17 +572,27 @@ proc strap_row {units mid nets pins} {
 # Upper sources: straps, gates, dummies
 # ---------------------------------------------------------------------------
 
-array set source_strap [strap_row [lrange $sources 1 end-1] $source_mid {T1 T2 FT1 FT2} {FT1 FT2}]
+set source_straps {}
+foreach row $sources pins {{FT1 FT2} {}} {
+    lappend source_straps [strap_row [lrange $row 1 end-1] [dict get [lindex $row 1] mid] \
+        {T1 T2 FT1 FT2} $pins]
+    tie_dummy [lindex $row 0] $pring_left
+    tie_dummy [lindex $row end] $pring_right
+}
+lassign $source_straps lower_straps upper_straps
 
-lassign [join_gates $sources 0] x gate
+lassign [join_gates [lindex $sources 0] 0] x lower_gate
+lassign [join_gates [lindex $sources 1] 0] x gate
+riser $x $lower_gate $gate
 paint_box m3 $edge_left [expr {$gate - 0.25}] $x [expr {$gate + 0.25}]
 pin VBS $edge_left [expr {$gate - 0.25}] [expr {$edge_left + 1}] [expr {$gate + 0.25}]
-tie_dummy [lindex $sources 0] $pring_left
-tie_dummy [lindex $sources end] $pring_right
 
-foreach resistor [lrange $upper_resistors 1 2] net {T1 T2} {
+# The T risers stand 3 um outward on the resistor pads, clear of the FT
+# risers over the cascodes' centres.
+foreach resistor [lrange $upper_resistors 1 2] net {T1 T2} side {-1 1} {
     set pad [resistor_pad $resistor lower]
-    riser [dict get $resistor x] $pad $source_strap($net)
+    riser [expr {[dict get $resistor x] + 3.0 * $side}] $pad \
+        [dict get $lower_straps $net] [dict get $upper_straps $net]
 }
 
 # ---------------------------------------------------------------------------
@@ -578,8 +622,8 @@ strap [expr {[first_stripe $mc2] - 0.3}] $edge_right $upper_high
 tap_stripes $mc2 GP $upper_high
 pin GP [expr {$edge_right - 1}] [expr {$upper_high - 0.4}] $edge_right [expr {$upper_high + 0.4}]
 
-riser [centre $mc1] $source_strap(FT1) $upper_high
-riser [centre $mc2] $source_strap(FT2) $upper_low
+riser [centre $mc1] [dict get $upper_straps FT1] $upper_high [dict get $lower_straps FT1]
+riser [centre $mc2] [dict get $upper_straps FT2] $upper_low [dict get $lower_straps FT2]
 
 set gate [dict get $mc1 gate]
 paint_box m1 [last_stripe $mc1] [expr {$gate - 0.08}] [first_stripe $mc2] [expr {$gate + 0.08}]
@@ -634,24 +678,33 @@ pin VCN [expr {$edge_right - 1}] [expr {$gate - 0.25}] $edge_right [expr {$gate 
 # Lower mirror: straps, gates, dummies
 # ---------------------------------------------------------------------------
 
-array set mirror_strap [strap_row [lrange $mirror 1 end-1] $mirror_mid {FB1 FB2 S1 S2} {FB1 FB2}]
+set mirror_straps {}
+foreach row $mirror pins {{FB1 FB2} {}} {
+    lappend mirror_straps [strap_row [lrange $row 1 end-1] [dict get [lindex $row 1] mid] \
+        {FB1 FB2 S1 S2} $pins]
+    tie_dummy [lindex $row 0] $nring_left
+    tie_dummy [lindex $row end] $nring_right
+}
+lassign $mirror_straps lower_straps upper_straps
 
 # FB1 leaves the upper strap for MD1's upper strap, FB2 the lower for the
 # lower, as for FT1 and FT2.
-riser [centre $md1] $lower_high $mirror_strap(FB1)
-riser [centre $md2] $lower_low $mirror_strap(FB2)
-
-lassign [join_gates $mirror $x1_x] x gate
-if {abs($x - [centre $md1]) < 2.0} { error "Y1 riser meets the FB1 riser" }
-stack $x $gate 3 3
-riser $x $gate $lower_low
-tie_dummy [lindex $mirror 0] $nring_left
-tie_dummy [lindex $mirror end] $nring_right
+riser [centre $md1] $lower_high [dict get $lower_straps FB1] [dict get $upper_straps FB1]
+riser [centre $md2] $lower_low [dict get $lower_straps FB2] [dict get $upper_straps FB2]
 
 foreach resistor [lrange $lower_resistors 1 2] net {S1 S2} {
     set pad [resistor_pad $resistor upper]
-    riser [dict get $resistor x] $pad $mirror_strap($net)
+    riser [dict get $resistor x] $pad [dict get $upper_straps $net] [dict get $lower_straps $net]
 }
+
+# Gates tapped at the rows' centre gap. The Y1 strap above ends short of the
+# centre, so the tap runs along the upper gate line to below MFN.
+lassign [join_gates [lindex $mirror 0] 0] x lower_gate
+lassign [join_gates [lindex $mirror 1] 0] x gate
+riser $x $lower_gate $gate
+paint_box m3 [expr {min($x, $x1_x) - 0.25}] [expr {$gate - 0.25}] \
+    [expr {max($x, $x1_x) + 0.25}] [expr {$gate + 0.25}]
+riser $x1_x $gate $lower_low
 
 # ---------------------------------------------------------------------------
 # Unused bias inputs, kept as pins for the level above
@@ -662,6 +715,23 @@ foreach net {VBN VABN} offset {-1.0 1.0} {
     set y [expr {$channel + $offset}]
     paint_box m3 $edge_left [expr {$y - 0.25}] [expr {$edge_left + 2.0}] [expr {$y + 0.25}]
     pin $net $edge_left [expr {$y - 0.25}] [expr {$edge_left + 1}] [expr {$y + 0.25}]
+}
+
+# ---------------------------------------------------------------------------
+# Metal4 spacing of the risers
+# ---------------------------------------------------------------------------
+
+for {set first 0} {$first < [llength $risers]} {incr first} {
+    lassign [lindex $risers $first] x low high
+    foreach other [lrange $risers [expr {$first + 1}] end] {
+        lassign $other other_x other_low other_high
+        if {$other_low > $high || $other_high < $low} continue
+        # Risers on one line join end to end into one wire.
+        set apart [expr {abs($other_x - $x)}]
+        if {$apart > 0.001 && $apart < 2 * $riser_half + 0.4} {
+            error "Metal4 risers at x = $x and x = $other_x are too close"
+        }
+    }
 }
 
 # ---------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import csv
+import json
 import math
 import tomllib
 from pathlib import Path
@@ -573,3 +574,16 @@ def test_every_grid_point_of_the_space_draws_on_the_grid(seed):
                 if key in attributes:
                     nanometres = attributes[key] / 1e-9
                     assert nanometres / 5 == pytest.approx(round(nanometres / 5), abs=1e-6), (cell, device, key)
+
+
+def test_mirror_splits_over_two_crossed_rows():
+    mirror = next(variable for variable in size.SPACE.variables if variable.name == "mirror_fingers")
+    assert min(mirror.values) >= 32
+    for fingers in mirror.values:
+        assert fingers % 6 == 0 and (fingers // 6) % 2 == 0, fingers
+
+
+def test_start_and_committed_point_lie_on_the_grid():
+    committed = json.loads((Path(__file__).parent.parent / "sizing" / "sizes.json").read_text())["point"]
+    for point in (size.START, committed):
+        assert size.SPACE.snap(point) == point

@@ -118,7 +118,7 @@ C {lab_pin.sym} 420 580 0 1 {name=p49 sig_type=std_logic lab=FB2}
 N 420 520 520 520 {lab=VSS}
 C {lab_pin.sym} 520 520 0 1 {name=p50 sig_type=std_logic lab=VSS}
 T {lower cascode, short L for GN headroom} 330 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 520 0 0 {name=MM1 l=4u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 520 0 0 {name=MM1 l=4u w=360u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 520 0 0 {name=p51 sig_type=std_logic lab=Y1}
 N 740 490 740 460 {lab=FB1}
 C {lab_pin.sym} 740 460 0 1 {name=p52 sig_type=std_logic lab=FB1}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 740 580 0 1 {name=p53 sig_type=std_logic lab=S1}
 N 740 520 840 520 {lab=VSS}
 C {lab_pin.sym} 840 520 0 1 {name=p54 sig_type=std_logic lab=VSS}
 T {mirror, L 4u, area for tracking} 650 600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 520 0 0 {name=MM2 l=4u w=350u ng=35 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 520 0 0 {name=MM2 l=4u w=360u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 520 0 0 {name=p55 sig_type=std_logic lab=Y1}
 N 1060 490 1060 460 {lab=FB2}
 C {lab_pin.sym} 1060 460 0 1 {name=p56 sig_type=std_logic lab=FB2}
@@ -148,4 +148,4 @@ C {lab_pin.sym} 1680 460 0 1 {name=p61 sig_type=std_logic lab=S2}
 N 1680 550 1680 580 {lab=VSS}
 C {lab_pin.sym} 1680 580 0 1 {name=p62 sig_type=std_logic lab=VSS}
 T {rppd degeneration, 12u wide for matching} 1610 600 0 0 0.25 0.25 {}
-T {sizes written by make size (sizing/history.csv, seed 1): MC1, MC2, MFP, MM1, MM2, MS1, MS2, R1, R2, RS1, RS2} -480 -480 0 0 0.3 0.3 {}
+T {sizes written by make size (sizing/history.csv, seed 1, lower mirror moved from 35 to 36 fingers): MC1, MC2, MFP, MM1, MM2, MS1, MS2, R1, R2, RS1, RS2} -480 -480 0 0 0.3 0.3 {}
