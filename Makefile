@@ -65,6 +65,8 @@ layout: $(LAYOUTS)
 	@for cell in $(DRAWN); do \
 	    $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/$$cell.png 640 || exit 1; \
 	done
+	$(PYTHON_EXE) layout/floorplan.py build/layout/davit_core_floorplan.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/davit_core_floorplan.gds doc/davit_floorplan.png 640
 
 # Magic goes on after a Tcl error, so a layout counts only if the script wrote it.
 build/layout/%.gds: layout/%.tcl layout/netlist.tcl $(NETLIST_DIR)/%.spice

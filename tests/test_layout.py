@@ -172,3 +172,60 @@ def test_a_shifted_pair_fails_the_bar(leaf_fingers):
         return row + [box.moved(0, rise) for box in row]
 
     assert offset(uncrossed(first), uncrossed(second)) > 0.1
+
+
+# ---------------------------------------------------------------------------
+# Floorplan and the top level's wire loads
+# ---------------------------------------------------------------------------
+
+def load_floorplan():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("floorplan", LAYOUT.parent.parent / "layout" / "floorplan.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+floorplan = load_floorplan()
+
+
+def test_route_is_the_half_perimeter_of_the_pins():
+    pins = {"A": [(0, 0, "a"), (10, 5, "b"), (3, 20, "c")], "B": [(0, 0, "a")], "VDD": [(0, 0, "a"), (50, 0, "b")],
+            "T3": [(0, 0, "a"), (0, 40, "b")], "C": [(5, 0, "a"), (0, 0, "b")]}
+    loads = floorplan.wire_loads(pins)
+    assert sorted(loads) == ["A", "C"]
+    assert loads["A"][0] == pytest.approx(30)
+    assert loads["C"][0] == pytest.approx(5)
+    # 0.5 um Metal3 between two neighbours: 6.0 + 62.7 + 75.4 aF/um
+    assert loads["A"][1] == pytest.approx(30 * 144.06e-18, rel=1e-3)
+
+
+@pytest.mark.parametrize("others, point", [([(20, 5)], (10, 5)), ([(-5, 30)], (0, 10)),
+                                           ([(2, 5)], (0, 5)), ([(8, 4), (8, 6)], (10, 5))])
+def test_estimated_pin_on_the_nearest_edge(others, point):
+    box = db.DBox(0, 0, 10, 10)
+    assert floorplan.edge_point(box, others, db.DBox(-50, -50, 50, 50)) == pytest.approx(point)
+
+
+def test_top_level_wire_loads_are_the_floorplans():
+    outlines, core, pins = floorplan.plan()
+    loads = floorplan.wire_loads(pins)
+    lines = (LAYOUT.parent.parent / "spice" / "davit_rail.spice").read_text().splitlines()
+    found = {}
+    for previous, line in zip(lines, lines[1:]):
+        words = line.split()
+        if words and words[0].lower().startswith("xw"):
+            net, farads = words[1], words[4]
+            assert previous.startswith(f"* {net}, "), line
+            length = float(previous.split(",")[1].split()[0])
+            found[net] = (length, float(farads.removeprefix("C=").removesuffix("f")) * 1e-15)
+    assert sorted(found) == sorted(loads)
+    for net, (length, farads) in loads.items():
+        assert found[net][0] == pytest.approx(length, abs=0.5), net
+        assert found[net][1] == pytest.approx(farads, abs=0.5e-15), net
+
+
+def test_floorplan_fails_without_a_drawn_leaf(tmp_path, monkeypatch):
+    monkeypatch.setattr(floorplan, "LAYOUT", tmp_path)
+    with pytest.raises(floorplan.FloorplanError, match="davit_input.gds is missing"):
+        floorplan.plan()
