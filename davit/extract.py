@@ -74,13 +74,17 @@ def number(text):
     return float(match.group(1)) * SCALE[match.group(2) or ""]
 
 
-def read_subckt(path):
-    """Returns (name, ports, [(instance, nets, model, params)], [other lines])."""
+def read_text(path):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise ExtractError(f"cannot read {path}: {error}") from error
+
+
+def read_subckt(path):
+    """Returns (name, ports, [(instance, nets, model, params)], [other lines])."""
+    text = read_text(path)
     # SPICE continuation lines
     text = re.sub(r"\n\+", " ", text)
 
@@ -301,11 +305,7 @@ def gate_share(fingers, capacitances):
 
 def read_wells(path):
     """[(net, width um, length um)] from lines 'NET X1 Y1 X2 Y2' in microns."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ExtractError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     wells = []
     for line in text.splitlines():
         words = line.split()

@@ -568,18 +568,23 @@ proc strap_row {units mid nets pins} {
     return $heights
 }
 
+# Straps over both rows of a crossed pair, the pins on the lower row only, and
+# the dummies at the row ends tied to the ring
+proc strap_rows {rows nets pins ring_left ring_right} {
+    set straps {}
+    foreach row $rows row_pins [list $pins {}] {
+        lappend straps [strap_row [lrange $row 1 end-1] [dict get [lindex $row 1] mid] $nets $row_pins]
+        tie_dummy [lindex $row 0] $ring_left
+        tie_dummy [lindex $row end] $ring_right
+    }
+    return $straps
+}
+
 # ---------------------------------------------------------------------------
 # Upper sources: straps, gates, dummies
 # ---------------------------------------------------------------------------
 
-set source_straps {}
-foreach row $sources pins {{FT1 FT2} {}} {
-    lappend source_straps [strap_row [lrange $row 1 end-1] [dict get [lindex $row 1] mid] \
-        {T1 T2 FT1 FT2} $pins]
-    tie_dummy [lindex $row 0] $pring_left
-    tie_dummy [lindex $row end] $pring_right
-}
-lassign $source_straps lower_straps upper_straps
+lassign [strap_rows $sources {T1 T2 FT1 FT2} {FT1 FT2} $pring_left $pring_right] lower_straps upper_straps
 
 lassign [join_gates [lindex $sources 0] 0] x lower_gate
 lassign [join_gates [lindex $sources 1] 0] x gate
@@ -678,14 +683,7 @@ pin VCN [expr {$edge_right - 1}] [expr {$gate - 0.25}] $edge_right [expr {$gate 
 # Lower mirror: straps, gates, dummies
 # ---------------------------------------------------------------------------
 
-set mirror_straps {}
-foreach row $mirror pins {{FB1 FB2} {}} {
-    lappend mirror_straps [strap_row [lrange $row 1 end-1] [dict get [lindex $row 1] mid] \
-        {FB1 FB2 S1 S2} $pins]
-    tie_dummy [lindex $row 0] $nring_left
-    tie_dummy [lindex $row end] $nring_right
-}
-lassign $mirror_straps lower_straps upper_straps
+lassign [strap_rows $mirror {FB1 FB2 S1 S2} {FB1 FB2} $nring_left $nring_right] lower_straps upper_straps
 
 # FB1 leaves the upper strap for MD1's upper strap, FB2 the lower for the
 # lower, as for FT1 and FT2.
