@@ -564,3 +564,17 @@ the kit's figures at 1 V of reverse bias, about the least that TP sees,
 where the junction's capacitance is largest: 127 fF for the pair's well of
 62.2 um by 23.9 um, against 191 fF at zero bias and 95 fF at 3 V. The
 capacitance does not follow TP as the input moves.
+
+31 Gate area counted twice by the extraction
+============================================
+
+The kit's Magic deck gives poly an area capacitance to substrate
+(defaultareacap allpoly active 87.433 aF/um2), and its allpoly alias holds
+the FET types, so every gate's area is extracted as a capacitance from the
+gate's net to substrate as well as being held by the transistor models. The
+join prints the share (`make extract`, after the crossed mirror): 245 fF of
+806 fF (30.4 %) in davit_input, 697 fF of 1646 fF (42.3 %) in
+davit_summing and 19 fF of 255 fF (7.5 %) in davit_output. Most of it lies
+on gate nets that a bias line or an input holds: the upper sources' VBS,
+the mirror's Y1 and the pairs' INP and INN. The extraction is left as it
+is, since it errs on the pessimistic side, and signoff/pending says so.

@@ -12,7 +12,7 @@ import pytest
 from davit import noise
 
 ROOT = Path(__file__).resolve().parent.parent
-SMALL = ROOT / "tests" / "cases" / "noise_spectra_small.raw"
+SMALL = ROOT / "tests" / "cases" / "noise_spectra_small.txt"
 
 
 def test_blocks_from_device_totals_without_their_parts():

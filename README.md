@@ -15,7 +15,9 @@ class-AB control and the output transistors, compensated by two Miller
 capacitors from OUT to the sources of the output branch's cascodes. The bias
 generator is fed from a 10 uA bench current. It makes wide-swing cascode
 levels that copy the stacks' degeneration drop, separate gate lines for the
-two tail sources, and decouples every line with cap_cmim. A binary-weighted
+two tail sources, and decouples every line with cap_cmim. The two cascode
+lines are fed from their diodes through 500 kOhm rhigh, which with their
+cap_cmim keep the diodes' noise off the cascode gates above 0.24 MHz. A binary-weighted
 current DAC of 63 units of about 50 nA steers current between the two upper
 summing nodes, and one more unit always sinks from FT1, so code 32 draws the
 same current from both nodes.
@@ -280,12 +282,17 @@ Metal4. No general router is used.
 | Leaf          | Drawing                                                                                                 |
 |---------------|---------------------------------------------------------------------------------------------------------|
 | davit_input   | each pair a common centroid of two rows (A B over B A) with a dummy at each row end, tails above and below |
-| davit_summing | MS1/MS2 in units of six fingers and MM1/MM2 in units of five, interdigitated with dummies; RS and R rppd side by side with a dummy each side; cascodes and the replica pair between |
+| davit_summing | MS1/MS2 (A B B A over B A A B) and MM1/MM2 (A B A B A B over B A B A B A) in units of six fingers, each pair over two crossed rows with a dummy at each row end and a tie strip across its ring between the rows; RS and R rppd side by side with a dummy each side; cascodes and the replica pair between |
 | davit_output  | reference stacks at one end, floating pair and output devices at the OUT end, the two cap_cmim above with their rsil below them |
 
-With 23 fingers a device, the input pairs' rows differ by one finger of
-each device, so the two centroids lie on one vertical line and 1/23 of a
-row apart.
+With 23 and 37 fingers a device, the input pairs' rows differ by one finger
+of each device, so the two centroids lie on one vertical line and 1/23 and
+1/37 of a row apart. The lower mirror moves in its sizing grid in steps of
+12 fingers, so that each device is an even number of six-finger units and
+splits equally over the two rows. The layout tests take each matched
+device's gate centroid from the GDS (the gate regions, grouped by the nets
+they reach): 0.000 um apart for MS1/MS2 and MM1/MM2 (at most 0.1 um),
+0.486 um for MN1/MN2 and 0.302 um for MP1/MP2 (at most 0.5 um).
 
 `make layout` writes build/layout/CELL.gds (GDS is never committed),
 runs layout/rules.py on it, and writes doc/CELL.png. The rule script
@@ -294,10 +301,27 @@ contacted substrate tie, measured with a circle) and the wide-metal spacing
 rules on Metal1 to Metal5 and TopMetal2, and exits non-zero on a violation.
 `make extract` runs Magic's extraction through `signoff extract` and then
 davit/extract.py, which joins the fingers of each device back into the
-schematic's device and name, keeps every extracted capacitance, and leaves
+schematic's device and name, keeps the extracted capacitances, and leaves
 out the dummies, as LVS does. The benches can then probe devices by their
 schematic names, and the simulations run as fast as on the schematic.
 Extraction is capacitance only.
+
+The join also mends two things that the kit's Magic deck leaves off the
+circuit's nets, both listed with a reason starting 'tool:' in
+signoff/pending. Each rppd and rsil body's capacitance to substrate comes
+out on a net of its own, held by an Rfloat; the join takes it off those
+nets and puts it half at each terminal of the resistors, shared out in
+proportion to each body's figure from the deck's poly area and perimeter
+capacitance (190 fF in davit_summing, 12 fF in davit_output). The input
+PMOS pair's n-well on TP gets no capacitance to substrate; its rectangle,
+written by layout/davit_input.tcl, is given the kit's n-well junction
+figures (ddnwpsub in the kit's diode library) at 1 V of reverse bias, 127
+fF, as a capacitor, since signoff takes no diode in an extraction (design
+note 30). A third departure is left in, on the pessimistic side: the deck
+also counts every gate's area as poly capacitance to substrate, which the
+models already hold, 30.4, 42.3 and 7.5 % of the extracted capacitance of
+davit_input, davit_summing and davit_output (`make extract` prints the
+shares; design note 31).
 
 signoff/davit_core.toml lists the three drawn leaves and holds the drawn
 core's rows (tracking, open-loop gain and phase margin). In
@@ -309,6 +333,33 @@ schematic.
 ![davit_input](doc/davit_input.png)
 ![davit_summing](doc/davit_summing.png)
 ![davit_output](doc/davit_output.png)
+
+The core's floorplan places the three drawn leaves at their size and
+davit_bias and davit_trim, which are not drawn yet, at an estimated size,
+with the signal flowing from left to right (layout/floorplan.py, which
+`make layout` runs; doc/davit_floorplan.png). The table gives each leaf's
+lower-left corner and size.
+
+| Leaf          | Corner (um)   | Size (um)       | Source                                                        |
+|---------------|---------------|-----------------|---------------------------------------------------------------|
+| davit_input   | (0, 45)       | 85.0 by 86.3    | drawn                                                         |
+| davit_summing | (100, 0)      | 195.9 by 161.1  | drawn                                                         |
+| davit_output  | (311, 40)     | 126.4 by 121.1  | drawn                                                         |
+| davit_bias    | (100, -105)   | 180 by 95       | estimated: 16 small MOS, three rppd, two folded rhigh, five 30 um cap_cmim |
+| davit_trim    | (0, -105)     | 90 by 95        | estimated: 64 DAC units of 1 um by 20 um in four rows, switches and drivers |
+
+The core measures 447 um by 276 um. A drawn leaf's pins are its port
+labels; an estimated leaf's pin lies on its edge nearest the net's other
+pins, and the core's pins INP, INN, OUT and IBIAS on its outline beside the
+leaf that uses them. Each net between the leaves gets the half-perimeter of
+its pins as its route length, at 0.144 fF/um (a 0.5 um Metal3 track between
+two neighbours, from the kit's Magic deck), and spice/davit_rail.spice
+carries that load with the length beside it; a layout test holds the two
+equal. The summing nodes that also reach the output leaf's Miller
+capacitors and the DAC are the longest: FT2 450 um (65 fF) and FB2 429 um
+(62 fF), against the 25 fF of the earlier estimate of 150 um bias lines.
+
+![floorplan](doc/davit_floorplan.png)
 
 ## 8 Model
 
