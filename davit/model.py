@@ -454,6 +454,7 @@ def parameters(figures, vdd):
         "fall_p":    slew[0]["fall"] * CMILLER,
         "both_rise": 0.0,
         "both_fall": 0.0,
+        "tilt_fall": 0.0,
         "vos_n":     float(error[-1]),
         "vos_p":     float(error[0]),
         "on_n":      on_n,
@@ -478,12 +479,15 @@ def calibrate(circuit, model, transistor):
     """Scale the slew currents and the mirror swing until the model's 20-80 % slews and its
     overshoot after the 1 V steps are the transistors'.
 
-    Each rail sets its own pair's currents and mid-supply the gain with both pairs. The steps at the
-    rails pass the other pair's turn-on, so the updates are damped to avoid swinging between them.
-    A wider mirror swing leaves more of the mirror's lag at the end of a slew, and more overshoot.
+    The lower rail sets the PMOS pair's currents, mid-supply the gain with both pairs, and the upper
+    rail the NMOS pair's rising current and the growth of the falling one with the output level. The
+    steps at the rails pass the other pair's turn-on, so the updates are damped to avoid swinging
+    between them. A wider mirror swing leaves more of the mirror's lag at the end of a slew, and more
+    overshoot.
     """
     target = {level: slews(*transistor[level]) for level in LEVELS}
     target_overshoot = overshoots(transistor)
+    height = (centre(circuit.vdd, 1) - circuit.vdd / 2) / circuit.vdd
     for attempt in range(CALIBRATIONS):
         waves = model_steps(circuit, model, f"model_calibration_{attempt + 1}")
         found = overshoots(waves)
@@ -493,8 +497,11 @@ def calibrate(circuit, model, transistor):
         for direction in ("rise", "fall"):
             ratio = {level: target[level][direction] / modelled[level][direction] for level in LEVELS}
             model[f"{direction}_p"] *= math.sqrt(ratio[0])
-            model[f"{direction}_n"] *= math.sqrt(ratio[1])
             model[f"both_{direction}"] = (1 + model[f"both_{direction}"]) * math.sqrt(ratio[0.5]) - 1
+        # Both pairs conduct through the falling step at the upper rail as at mid-supply, where it
+        # falls more slowly, so that step sets the fall's growth with the output level, not fall_n.
+        model["rise_n"] *= math.sqrt(target[1]["rise"] / modelled[1]["rise"])
+        model["tilt_fall"] += 0.5 * math.log(target[1]["fall"] / modelled[1]["fall"]) / height
     return model
 
 
@@ -506,7 +513,7 @@ UNITS = {
     "gm_n": ("gm_n_us", 1e6), "gm_p": ("gm_p_us", 1e6),
     "rise_n": ("rise_n_ua", 1e6), "fall_n": ("fall_n_ua", 1e6),
     "rise_p": ("rise_p_ua", 1e6), "fall_p": ("fall_p_ua", 1e6),
-    "both_rise": ("both_rise_pct", 100), "both_fall": ("both_fall_pct", 100),
+    "both_rise": ("both_rise_pct", 100), "both_fall": ("both_fall_pct", 100), "tilt_fall": ("tilt_fall", 1),
     "vos_n": ("vos_n_uv", 1e6), "vos_p": ("vos_p_uv", 1e6),
     "on_n": ("on_n_v", 1), "width_n": ("width_n_mv", 1e3),
     "on_p": ("on_p_v", 1), "width_p": ("width_p_mv", 1e3),

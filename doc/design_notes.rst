@@ -578,3 +578,37 @@ davit_summing and 19 fF of 255 fF (7.5 %) in davit_output. Most of it lies
 on gate nets that a bias line or an input holds: the upper sources' VBS,
 the mirror's Y1 and the pairs' INP and INN. The extraction is left as it
 is, since it errs on the pessimistic side, and signoff/pending says so.
+
+32 The model's falling step at the upper rail
+=============================================
+
+With the crossed mirror and the floorplan's wire loads, the model bench of
+the first CI run of this circuit gave 16.1 % at ss_3v0_85 against the
+specification's 15 %, on the falling step at VDD - 0.2 V: 121.8 ns on the
+model against 104.9 ns on the transistors. The transistors' falling
+overshoot there had doubled to 27 mV; by hand, putting back the earlier
+estimates of the loads on FT1 to FB2, or on VABP and VABN, took it back to
+15 and 16 mV, and the bias lines' filters made no difference. The model
+could not follow that step for a second reason: both pairs conduct through
+it, as they do through the falling step at mid-supply, so the two steps
+share the same blend of slew currents in the model, while the transistors
+fall at 15.3 V/us at the upper rail and 12.9 V/us at mid-supply. The
+calibration raised fall_n to no effect, and the overshoot match drove the
+swing to 1.15 V, which slowed every step. Three attempts were run at
+ss_3v0_85 and ff_3v6_85 with `python3 -m davit.model --corner C`:
+
+* sixteen calibration runs in place of eight: 15.8 % at ss_3v0_85;
+* the swing matched to the geometric mean of the steps' overshoot ratios
+  rather than to their sum: 15.1 % at ss_3v0_85 with eight runs, 14.7 %
+  with sixteen, and 15.1 % at ff_3v6_85;
+* a falling current that grows with the output level,
+  exp(tilt_fall (OUT - VDD/2)/VDD), set by the falling step at the upper
+  rail in place of fall_n: the model's falling trajectories at that step
+  lie within a few millivolts of the transistors' down to the band, and the
+  worst agreement over the five corners is 14.9 %, at ff_3v6_85, where a
+  2 mV rebound of the transistors near 90 ns, which the model does not
+  have, sets the settling time.
+
+The third is kept. Its first build gave no operating point at all, since
+the level divided by V(VDD, VSS), which is zero where ngspice starts its
+iterations; the divisor is now sqrt(V(VDD, VSS)^2 + 0.01).

@@ -33,6 +33,7 @@ module davit_rail(VDD, VSS, INP, INN, OUT, IBIAS, T5, T4, T3, T2, T1, T0);
     parameter real width_p    = 0.05   from (0:inf);
     parameter real both_rise  = 0      from (-1:inf); // slew gained, OUT rising, when both pairs conduct equally
     parameter real both_fall  = 0      from (-1:inf);
+    parameter real tilt_fall  = 0      from (-10:10);  // growth of the falling slew current with OUT, per supply
     parameter real mirror_n   = 10n    from (0:inf);  // time constant of the lower mirror, NMOS pair's half
     parameter real mirror_p   = 10n    from (0:inf);  // and the PMOS pair's half
     parameter real swing      = 0.05   from (0:inf);  // lag of a mirror half that doubles its speed
@@ -53,7 +54,7 @@ module davit_rail(VDD, VSS, INP, INN, OUT, IBIAS, T5, T4, T3, T2, T1, T0);
     parameter real trim_step  = 70u    from [0:inf);  // input-referred trim step at mid-supply
     parameter real trim_mid   = 32;
 
-    real lag_n, lag_p, supply, common, spread, differential;
+    real lag_n, lag_p, supply, common, spread, differential, out_level;
     real weight_n, weight_p, weight_mid_n, weight_mid_p;
     real current_n, current_p, share_n, share_p, rise, fall, gm_mid, code, trim;
     real high, low, state, clamp;
@@ -118,7 +119,8 @@ module davit_rail(VDD, VSS, INP, INN, OUT, IBIAS, T5, T4, T3, T2, T1, T0);
         share_n = weight_n*gm_n/(weight_n*gm_n + weight_p*gm_p + 1e-3*(gm_n + gm_p));
         share_p = 1 - share_n;
         rise = (share_n*rise_n + share_p*rise_p)*(1 + 4*share_n*share_p*both_rise);
-        fall = (share_n*fall_n + share_p*fall_p)*(1 + 4*share_n*share_p*both_fall);
+        out_level = (V(OUT, VSS) - supply/2)/sqrt(supply*supply + 0.01);
+        fall = (share_n*fall_n + share_p*fall_p)*(1 + 4*share_n*share_p*both_fall)*exp(tilt_fall*out_level);
 
         // Trim, a current step a code that moves the input by trim_step at mid-supply
         weight_mid_n = logistic((supply/2 - on_n)/width_n);

@@ -262,6 +262,25 @@ def test_model_slews_at_each_pairs_currents(osdi, tmp_path, level, rise, fall):
     assert model.slews(time, value) == {"rise": pytest.approx(rise, rel=0.05), "fall": pytest.approx(fall, rel=0.05)}
 
 
+# The falling current grows as exp(tilt_fall (OUT - VDD/2)/VDD), so the 20-80 % slope of a fall
+# from 3.0 V to 2.0 V is 0.6 V over the integral of C/I across 2.8 V to 2.2 V; a falling step near
+# the lower rail is slowed alike. The supply's sqrt(VDD^2 + 0.01) moves the slope by under 0.1 %.
+@pytest.mark.parametrize("level, tilt", [(3.0, 1.0), (0.3, 1.0), (3.0, -1.0)])
+def test_falling_slew_grows_with_the_output_level(osdi, tmp_path, level, tilt):
+    low, high = (2.0, 3.0) if level > 2 else (0.3, 1.3)
+    lines = ["VDD vdd 0 3.3", "IBIAS vdd ibias 10u",
+             f"VIN inp 0 pwl(0 {low} 1u {low} 1.001u {high} 2u {high} 2.001u {low} 3u {low})",
+             "N1 vdd 0 inp out out ibias vdd 0 0 0 0 0 davit_rail_model", "CLOAD out 0 5p",
+             ".control", "tran 0.5n 3u", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {tmp_path}/step.txt v(out)", "let points = length(v(out))", "print points", ".endc"]
+    fall = 10e-6 if level > 2 else 9e-6
+    simulate(osdi, tmp_path, lines, gm_n=600e-6, gm_p=500e-6, on_n=1.8, on_p=1.8, tilt_fall=tilt)
+    time, value = model.read_columns(tmp_path / "step.txt", ["time", "v(out)"])
+    volts = numpy.linspace(low + 0.2, low + 0.8, 2001)
+    seconds = numpy.trapezoid(1e-12 / (fall * numpy.exp(tilt * (volts - 1.65) / 3.3)), volts)
+    assert model.slews(time, value)["fall"] == pytest.approx(0.6 / seconds, rel=0.05)
+
+
 def test_trim_raises_out_with_the_code(osdi, tmp_path):
     lines = [*unity_gain(1.65, "t5 t4 t3 t2 t1 t0"), *(f"VT{bit} t{bit} 0 0" for bit in range(6)),
              ".control", "alter vt5 dc=3.3", "op", "let mid = v(out) - v(inp)",

@@ -380,7 +380,10 @@ after a slew follows the transistors'. The sum drives a Miller integrator
 of 1 pF through a tanh limit whose two sides are the slew currents of the
 summing stage. With one pair conducting they are that pair's own (rise_n,
 fall_n, rise_p, fall_p), with both they are blended by the pairs' shares of
-gm and raised by both_rise and both_fall. The integrator has the DC gain
+gm and raised by both_rise and both_fall. The falling current also grows
+with the output level, as exp(tilt_fall (OUT - VDD/2)/VDD), since the
+transistors fall faster near the upper rail than at mid-supply with both
+pairs conducting (design note 32). The integrator has the DC gain
 measured at mid-supply, sees the shares share_vdd and share_vss of the
 supply ripple, and is held between the rails by a softplus clamp. The output
 stage drives OUT through rout, whose pole with the 5 pF load is the second
@@ -406,6 +409,7 @@ sources of the parameters are listed below.
 | iq                             | quiescent, less IBIAS                                                            |
 | trim_step                      | offset at codes 0 and 63, unity gain at mid-supply                               |
 | slew currents, both_rise/fall  | 20-80 % slew of the 1 V steps at each level and direction, model rescaled to match |
+| tilt_fall                      | 20-80 % slew of the falling step at VDD - 0.2 V, in place of fall_n, which stays the transistors' slope there |
 | swing                          | sum of the overshoots after the 1 V steps, model rescaled to match               |
 
 The loop gain is fitted from 100 kHz to four times its unity-gain frequency
