@@ -248,7 +248,13 @@ class Bench:
             raise TrimError(f"{', '.join(changed)} changed during the trim")
         self.runs += 1
         name = f"trim_{self.runs:02d}"
-        values = self.run(self.deck(points), self.folder, name)
+        # A deck that printed nothing is named by what it lacks, as one that printed only part.
+        try:
+            values = self.run(self.deck(points), self.folder, name)
+        except SimulationError as error:
+            if "no 'name = number' line" not in str(error):
+                raise
+            values = {}
         labels = [label(code, temp) for code, temp in points]
         if missing := [item for item in labels if item not in values]:
             raise SimulationError(f"{self.folder / name}.sp printed no {', '.join(missing)}")

@@ -323,8 +323,8 @@ def test_garbled_log_loses_its_figure(tmp_path):
 
 
 def test_log_without_figure_fails(tmp_path):
-    with pytest.raises(SimulationError, match="no 'name = number' line"):
-        bench(tmp_path, logged("trim_no_figure.log")).measure([32])
+    with pytest.raises(SimulationError, match="trim_01.sp printed no offset_32, offset_48"):
+        bench(tmp_path, logged("trim_no_figure.log")).measure([32, 48])
 
 
 # ---------------------------------------------------------------------------

@@ -246,7 +246,7 @@ non-zero and print the message below.
 | fault_miller_side_model     | the same patch                                     | row model_settling                                 |
 | fault_trim_code_order       | trim search decision inverted                      | trim: "so the search did not end next to zero"     |
 | fault_trim_doubled_lsb      | two unit sinks in the trim DAC's LSB group         | trim: "bit 0 weighs"                               |
-| fault_trim_lost_measurement | one trim deck prints no offset                     | trim: "no 'name = number' line was printed"        |
+| fault_trim_lost_measurement | one trim deck prints no offset                     | trim: "printed no offset_48"                       |
 | fault_input_drain_strap     | drain strap of one NMOS input unit on FT2          | lvs of davit_input (davit_core)                    |
 
 The layout fault, fault_input_drain_strap in signoff/davit_core.toml, puts
