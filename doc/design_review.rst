@@ -345,29 +345,99 @@ pitch (2 um); the leaf is 357 um by 124 um, set by that row. About 55 fF
 of the extraction lies on GP and GN, 12 fF of it between them inside the
 floating pair. The rsil bodies are left floating by Magic's extraction,
 so their capacitance of about 6 fF each to the substrate is missing from
-the Miller nodes.
+the Miller nodes. Section 5 gives what has since been repaired: the crossed
+mirror (R4-1) and the bodies' capacitance (R4-2).
 
 5 Review of the drawn core
 ==========================
 
 The review of the drawn core found eight items, R4-1 to R4-8. The table
-gives those repaired so far, with the run that covers each; R4-1 to R4-3
-and R4-5 to R4-8 are not yet repaired.
+gives each with the figures before and after its repair and the row, test
+or run that covers it. "CI run" is the run of `.ci/run` of the README's
+results (section 2 of the README); "by hand" names a `signoff sim` of one
+bench at one corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 30 30 32
+   :widths: 8 26 30 36
 
    * - Id
      - Finding
      - Before
      - After
+   * - R4-1
+     - The lower mirror MM1/MM2 was one row of 7 + 7 units of five
+       fingers, and that row set the summing leaf's width.
+     - MM1/MM2 gate centroids 3.343 um apart (the layout test run on the
+       earlier GDS); leaf 356.9 um by 123.3 um, 44,015 um2, device cells
+       27 % of it
+     - 36 fingers a device in six units of six, A B A B A B over
+       B A B A B A, and MS1/MS2 as A B B A over B A A B, each pair over two
+       crossed rows with dummies and a tie strip between the rows; the
+       sizing grid moves the mirror in steps of 12 fingers. Centroids from
+       the GDS (tests/test_layout.py): 0.000 um for MS1/MS2 and MM1/MM2,
+       0.486 um for MN1/MN2 and 0.302 um for MP1/MP2. Leaf 195.9 um by
+       161.1 um, 31,572 um2 (area row), device cells 39 %. davit_core
+       SIGNOFF PASS in the CI run, and every row of davit_rail rerun there
+   * - R4-2
+     - Each resistor body's capacitance to substrate lay on a floating net,
+       and the input PMOS well on TP had none.
+     - 190 fF of bodies in davit_summing and 12 fF in davit_output on
+       Rfloat nets; nothing on TP. At tt_3v3_27 (by hand, loop and psrr):
+       phase margin 68.17 deg and gain margin 16.11 dB at mid-supply, PSRR
+       52.08 dB (VDD) and 51.17 dB (ground) at 100 kHz
+     - The join moves the bodies onto their terminals, half at each, and
+       puts the kit's n-well junction at 1 V, 127 fF, on TP
+       (tests/test_extract.py, and the well's rectangle against the GDS in
+       tests/test_layout.py); pending row extraction_resistor_bodies. At
+       tt_3v3_27, with the grid change of R4-8 in the same run: 68.13 deg,
+       15.97 dB, 52.07 dB and 51.18 dB
+   * - R4-3
+     - The kit's deck counts gate area as poly capacitance to substrate, so
+       gate capacitance is counted twice.
+     - not stated
+     - Left in, on the pessimistic side: 30.4, 42.3 and 7.5 % of the
+       extracted capacitance of davit_input, davit_summing and
+       davit_output, printed by the join (`make extract`); pending row
+       extraction_gate_area; design note 31
    * - R4-4
      - No row measured the offset shift under fast supply ripple, the
        headline's condition.
      - no bench; PSRR at 100 kHz and 1 MHz only
-     - ripple bench and row ripple_offset_shift (at most 0.3 mV): 0.185 mV
-       at its worst in the CI run of the README's results (ff_3v6_m40,
-       input at VDD - 0.2 V, ground ripple at 50 MHz), and 0.188 mV at
-       ss_3v0_m40 run by hand; met with the circuit as it was (design
-       notes 27 and 28)
+     - ripple bench and row ripple_offset_shift (at most 0.3 mV): 0.188 mV
+       at its worst in the CI run (ff_3v6_m40, input at VDD - 0.2 V), and
+       0.184 mV at ss_3v0_m40 by hand; met with the circuit as it was
+       (design notes 27 and 28)
+   * - R4-5
+     - The top level's wire loads assumed 150 um bias lines, and FT2 and
+       FB2 had no route into davit_output.
+     - 10 to 30 fF a net; FT2 and FB2 25 fF
+     - Floorplan of the core (layout/floorplan.py, README section 7),
+       447 um by 276 um; each load from its route, 5 to 450 um and 1 to
+       65 fF, with FT2 450 um (65 fF) and FB2 429 um (62 fF); a layout test
+       holds spice/davit_rail.spice to the floorplan. Every row rerun in
+       the CI run. The longer summing-node routes doubled the falling
+       overshoot at VDD - 0.2 V and moved the model's agreement past 15 %
+       until the model was mended (design note 32)
+   * - R4-6
+     - The output noise stretch row (60 uV) was missed at ss_3v0_85 and
+       ff_3v6_85 and not listed.
+     - 67.4 uV at ff_3v6_85 (previous CI run)
+     - The noise bench prints each block's share (davit/noise.py). The
+       bias generator's cascode lines are fed through 500 kOhm rhigh, so
+       that their diodes' noise sees a 0.24 MHz pole (design note 29):
+       59.5 uV at ff_3v6_85 in the CI run, met at every corner
+   * - R4-7
+     - The README's opening said that the offset is trimmed to within
+       0.4 mV, which holds at mid-supply only.
+     - one sentence
+     - The opening gives the offset after trim at mid-supply (0.031 mV at
+       its worst over 30 samples) and its change over the input range
+       (tracking error over mismatch 1.30 mV at mid-code and 1.88 mV at
+       each sample's own code, CI run)
+   * - R4-8
+     - davit_bias held MPC at 0.8333 um, off the 5 nm grid.
+     - MPC 0.8333 um; ratioed copies unsnapped
+     - MPC 0.835 um; the sizing space snaps every ratioed copy to the grid;
+       tests over every width and length of build/netlist and over random
+       grid points of the space (tests/test_sizing.py)

@@ -4,7 +4,14 @@ Davit-rail is a rail-to-rail input, class-AB output unity-gain buffer with a
 6-bit production offset trim, built as analog IP for IHP SG13G2 from sg13_hv
 MOS only. It drives the 5 pF sampling capacitor of an image sensor's column
 ADC from 0.2 V to VDD - 0.2 V, on a 3.0 V to 3.6 V supply from -40 C to 85 C.
-Its offset is trimmed to within 0.4 mV while it rejects supply ripple.
+Its offset is trimmed at mid-supply, to 0.031 mV at its worst over 30
+mismatch samples against the specification's 0.4 mV, and stays there under
+fast supply ripple, which shifts the output's mean by 0.19 mV at most.
+Over the input range the offset moves from its trimmed value, because near
+each rail one input pair is off and the other pair's own offset appears:
+the tracking error over mismatch reaches 1.30 mV with the trim at mid-code
+and 1.88 mV at each sample's own trimmed code (CI run of section 2; a
+second set of 30 draws gave 1.58 mV at the trimmed code).
 
 ## 1 Design
 
@@ -59,82 +66,83 @@ The pins of davit_rail are listed below.
 ## 2 Results
 
 The tables are spec/table.md of the two `signoff run` calls of `.ci/run`
-(signoff 1.6c), run on 2026-12-26 on a clean clone of the commit that added
-the ripple bench, held to two cores (JOBS=2), on the committed sizes of the
-sizing run in Davit-rail design notes, note 17, with the replica pair of
-note 12. davit_input, davit_summing and davit_output are simulated on their
-extracted netlists (capacitance only, section 7); davit_bias and davit_trim
-are schematic, which is why signoff marks the buffer's rows "on the
-schematic". Worst is over the five corners (typical, slow and fast at 3.0 V
-and 3.6 V, -40 C and 85 C), the levels and ramps of each row, and the
+(signoff 1.6c), run on 2026-12-26 on a clean clone of the commit that made
+the trim name a missing figure, with every core of the machine (JOBS=8),
+on the committed sizes of the sizing run in Davit-rail design notes, note
+17, with the lower mirror moved from 35 to 36 fingers by its new grid (its
+acceptance figures in sizing/sizes.json are the 35-finger point's; every
+row below was run on 36). davit_input, davit_summing and davit_output are
+simulated on their extracted netlists (capacitance only, with the resistor
+bodies and the input well mended by the join, section 7); davit_bias and
+davit_trim are schematic, which is why signoff marks the buffer's rows "on
+the schematic". Worst is over the five corners (typical, slow and fast at
+3.0 V and 3.6 V, -40 C and 85 C), the levels and ramps of each row, and the
 mismatch samples where a row has them; the ripple row is run at three
 corners (below). Both runs ended SIGNOFF PASS: every row of the buffer is
-met, with its six planted faults caught, and the drawn core is DRC clean,
-LVS matched and catches its layout fault. The model's figures come from the
-Verilog-A model against the same transistors (section 8). The stretch row
-for the output noise is missed at the two hot corners, and signoff prints
-it without gating. The rows from the PSRR with the input at 0.2 V onwards
-are the project's own. The same benches at the crossings of the ranges, on
-the schematic, are in doc/crossings.rst. With two cores `.ci/run` took
-35 min 12 s, with 260 tests passed, over the 30 minutes that CI is meant to
-take on the smallest machine; the run before the ripple row took 11 min 6 s
-on 8 cores. Every figure except the new row is the same as in that run.
+met, the output noise stretch row too, with its six planted faults caught,
+and the drawn core is DRC clean, LVS matched and catches its layout fault.
+The model's figures come from the Verilog-A model against the same
+transistors (section 8). The rows from the PSRR with the input at 0.2 V
+onwards are the project's own. The same benches at the crossings of the
+ranges, on the schematic, are in doc/crossings.rst (run on an earlier
+circuit). `.ci/run` took 10 min 42 s with every core and JOBS_TWO_TIME held
+to two cores (`taskset -c 0,1`, JOBS=2), with 309 tests passed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.055941 | mV | tt_3v3_27 | 0.055941 | 0.055941 | met on the schematic |
-| Sampled error onto 5 pF at every corner | at most 3.4 | 0.077017 | mV | ff_3v6_m40 | 0.051402 | 0.077017 | met on the schematic |
-| Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 113.39 | dB | ff_3v6_85 | 113.39 | 115.16 | met on the schematic |
-| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 62.215 | deg | ff_3v6_m40 level=0.5 | 62.215 | 81.694 | met on the schematic |
-| PSRR from VDD at 100 kHz, unity gain | at least 36 | 49.889 | dB | ss_3v0_85 | 49.889 | 54.56 | met on the schematic |
-| PSRR from ground at 100 kHz, unity gain | at least 36 | 49.153 | dB | ss_3v0_85 | 49.153 | 53.385 | met on the schematic |
-| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.035346 | mV | tt_3v3_27 sample 13 | 0.00052382 | 0.035346 | met on the schematic |
-| Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.041981 | mV | ff_3v6_m40 | 0.0118 | 0.041981 | met on the schematic |
-| Tracking error over mismatch, trim at mid-code | at most 2 | 1.1271 | mV | tt_3v3_27 sample 11 | 0.019698 | 1.1271 | met on the schematic |
-| Tracking error over mismatch at the slow and fast corners, trim at mid-code | at most 2 | 1.2109 | mV | ff_3v6_85 sample 11 | 0.017512 | 1.2109 | met on the schematic |
-| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 157.56 | ns | ss_3v0_85 level=1 | 97.207 | 157.56 | met on the schematic |
+| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.059109 | mV | tt_3v3_27 | 0.059109 | 0.059109 | met on the schematic |
+| Sampled error onto 5 pF at every corner | at most 3.4 | 0.084496 | mV | ff_3v6_m40 | 0.047946 | 0.084496 | met on the schematic |
+| Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 113.46 | dB | ff_3v6_85 | 113.46 | 115.25 | met on the schematic |
+| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 62.298 | deg | ff_3v6_m40 level=0.5 | 62.298 | 81.63 | met on the schematic |
+| PSRR from VDD at 100 kHz, unity gain | at least 36 | 49.91 | dB | ss_3v0_85 | 49.91 | 54.559 | met on the schematic |
+| PSRR from ground at 100 kHz, unity gain | at least 36 | 49.166 | dB | ss_3v0_85 | 49.166 | 53.43 | met on the schematic |
+| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.030624 | mV | tt_3v3_27 sample 14 | 0.00073627 | 0.030624 | met on the schematic |
+| Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.039732 | mV | ff_3v6_m40 | 0.010603 | 0.039732 | met on the schematic |
+| Tracking error over mismatch, trim at mid-code | at most 2 | 1.3036 | mV | tt_3v3_27 sample 18 | 0.11598 | 1.3036 | met on the schematic |
+| Tracking error over mismatch at the slow and fast corners, trim at mid-code | at most 2 | 1.4304 | mV | ff_3v6_85 sample 18 | 0.12546 | 1.4304 | met on the schematic |
+| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 159.22 | ns | ss_3v0_85 level=1 | 96.024 | 159.22 | met on the schematic |
 | Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.64111 | mA | tt_3v3_27 | 0.64111 | 0.64111 | met on the schematic |
-| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 0.74147 | us | ss_3v0_m40 ramp_us=1 | 0 | 0.74147 | met on the schematic |
-| Verilog-A model against transistors, 1 V step settling time | at most 15 | 14.661 | % | ss_3v0_85 | 3.3971 | 14.661 | met on the schematic |
-| PSRR from VDD at 1 MHz, unity gain | at least 20 | 29.834 | dB | ss_3v0_85 | 29.834 | 34.516 | met on the schematic (stretch) |
-| PSRR from ground at 1 MHz, unity gain | at least 20 | 29.194 | dB | ss_3v0_85 | 29.194 | 33.407 | met on the schematic (stretch) |
-| Offset drift after trim, -40 C to 85 C | at most 5 | 1.1848 | uV/C | tt_3v3_27 sample 20 | 0.016845 | 1.1848 | met on the schematic (stretch) |
-| Offset before trim, standard deviation | no limit | 0.43771 | mV | tt_3v3_27, sigma of 30 samples | 0.43771 | 0.43771 | measured on the schematic (stretch) |
+| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 1.923 | us | ss_3v0_m40 ramp_us=1 | 0 | 1.923 | met on the schematic |
+| Verilog-A model against transistors, 1 V step settling time | at most 15 | 14.917 | % | ff_3v6_85 | 7.5294 | 14.917 | met on the schematic |
+| PSRR from VDD at 1 MHz, unity gain | at least 20 | 30.019 | dB | ss_3v0_85 | 30.019 | 34.685 | met on the schematic (stretch) |
+| PSRR from ground at 1 MHz, unity gain | at least 20 | 29.057 | dB | ss_3v0_85 | 29.057 | 33.303 | met on the schematic (stretch) |
+| Offset drift after trim, -40 C to 85 C | at most 5 | 2.0497 | uV/C | tt_3v3_27 sample 25 | 0.036073 | 2.0497 | met on the schematic (stretch) |
+| Offset before trim, standard deviation | no limit | 0.53735 | mV | tt_3v3_27, sigma of 30 samples | 0.53735 | 0.53735 | measured on the schematic (stretch) |
 | Input pairs, drawn | no limit | 7329.5 | um2 | the bounding box of davit_input | 7329.5 | 7329.5 | measured (stretch) |
-| Folded-cascode summing stage, drawn | no limit | 44015 | um2 | the bounding box of davit_summing | 44015 | 44015 | measured (stretch) |
+| Folded-cascode summing stage, drawn | no limit | 31572 | um2 | the bounding box of davit_summing | 31572 | 31572 | measured (stretch) |
 | Class-AB output stage and compensation, drawn | no limit | 15305 | um2 | the bounding box of davit_output | 15305 | 15305 | measured (stretch) |
-| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.68 | dB | ss_3v0_85 level=0 | 43.68 | 48.627 | met on the schematic |
-| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.13 | dB | ss_3v0_85 level=0 | 43.13 | 48.467 | met on the schematic |
-| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 0.92481 | us | ss_3v0_85 level=1 ramp_us=1 | 0 | 0.92481 | met on the schematic |
-| Tracking error over mismatch at the trimmed code | at most 2 | 1.2299 | mV | tt_3v3_27 sample 7 | 0.1677 | 1.2299 | met on the schematic |
-| Offset magnitude after trim at the slow hot and fast cold corners, three samples | at most 0.4 | 0.026552 | mV | ff_3v6_m40 sample 1 | 0.0035038 | 0.026552 | met on the schematic |
-| Least Vds - Vdsat of the summing stacks from 0.2 V to VDD - 0.2 V | at least 0 | 28.86 | mV | ss_3v0_m40 | 28.86 | 80.765 | met on the schematic |
-| Open-loop DC gain with the input at 0.2 V and VDD - 0.2 V | at least 80 | 88.072 | dB | ff_3v6_85 level=0 | 88.072 | 103.25 | met on the schematic |
-| Gain margin as a unity-gain buffer, 5 pF, least over every phase crossing up to 10 GHz | at least 10 | 14.629 | dB | ss_3v0_85 level=0.5 | 14.629 | 29.185 | met on the schematic |
-| Integrated output noise from 1 Hz to 100 MHz, unity gain, 5 pF | at most 60 | 67.358 | uV | ff_3v6_85 | 47.882 | 67.358 | missed on the schematic (stretch) |
+| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.704 | dB | ss_3v0_85 level=0 | 43.704 | 48.638 | met on the schematic |
+| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.125 | dB | ss_3v0_85 level=0 | 43.125 | 48.495 | met on the schematic |
+| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 2.3707 | us | ss_3v0_m40 level=0 ramp_us=1 | 0 | 2.3707 | met on the schematic |
+| Tracking error over mismatch at the trimmed code | at most 2 | 1.8775 | mV | tt_3v3_27 sample 25 | 0.13166 | 1.8775 | met on the schematic |
+| Offset magnitude after trim at the slow hot and fast cold corners, three samples | at most 0.4 | 0.028571 | mV | ss_3v0_85 sample 3 | 0.003991 | 0.028571 | met on the schematic |
+| Least Vds - Vdsat of the summing stacks from 0.2 V to VDD - 0.2 V | at least 0 | 32.37 | mV | ss_3v0_m40 | 32.37 | 80.304 | met on the schematic |
+| Open-loop DC gain with the input at 0.2 V and VDD - 0.2 V | at least 80 | 88.267 | dB | ff_3v6_85 level=0 | 88.267 | 103.26 | met on the schematic |
+| Gain margin as a unity-gain buffer, 5 pF, least over every phase crossing up to 10 GHz | at least 10 | 13.594 | dB | ss_3v0_85 level=0.5 | 13.594 | 29.418 | met on the schematic |
+| Integrated output noise from 1 Hz to 100 MHz, unity gain, 5 pF | at most 60 | 59.528 | uV | ff_3v6_85 | 41.889 | 59.528 | met on the schematic (stretch) |
 | Largest over least output quiescent current from 0.2 V to VDD - 0.2 V, unloaded | at most 2 | 1.7599 |  | tt_3v3_27 | 1.7599 | 1.7599 | met on the schematic |
-| Least current of the smaller output device from 0.2 V to VDD - 0.2 V, 10 kOhm to VDD/2 | at least 10 | 78.827 | uA | ss_3v0_m40 | 78.827 | 102.16 | met on the schematic |
-| Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 11.423 | % | ff_3v6_85 | 0.58369 | 11.423 | met on the schematic |
-| Least current of either half of the output floating pair and of its replica, 0.2 V to VDD - 0.2 V, 10 kOhm | at least 4 | 6.9053 | uA | ff_3v6_85 | 6.9053 | 13.146 | met on the schematic |
-| Largest mean output shift under 100 mVpp square ripple with 1 ns edges on VDD or ground, 10 and 50 MHz | at most 0.3 | 0.1845 | mV | ff_3v6_m40 level=1 | 0.085004 | 0.1845 | met on the schematic |
-| Settling of the Verilog-A model, 1 V steps at 0.2 V, mid-supply and VDD - 0.2 V, both directions, 5 pF | at most 300 | 161.3 | ns | ss_3v0_85 | 120.84 | 161.3 | met on the schematic |
+| Least current of the smaller output device from 0.2 V to VDD - 0.2 V, 10 kOhm to VDD/2 | at least 10 | 78.828 | uA | ss_3v0_m40 | 78.828 | 102.16 | met on the schematic |
+| Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 11.424 | % | ff_3v6_85 | 0.58517 | 11.424 | met on the schematic |
+| Least current of either half of the output floating pair and of its replica, 0.2 V to VDD - 0.2 V, 10 kOhm | at least 4 | 6.9051 | uA | ff_3v6_85 | 6.9051 | 13.146 | met on the schematic |
+| Largest mean output shift under 100 mVpp square ripple with 1 ns edges on VDD or ground, 10 and 50 MHz | at most 0.3 | 0.18778 | mV | ff_3v6_m40 level=1 | 0.077576 | 0.18778 | met on the schematic |
+| Settling of the Verilog-A model, 1 V steps at 0.2 V, mid-supply and VDD - 0.2 V, both directions, 5 pF | at most 300 | 166.94 | ns | ss_3v0_85 | 121.86 | 166.94 | met on the schematic |
 
 The drawn core's rows are these:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tracking error from 0.2 V to VDD - 0.2 V, 10 kOhm, drawn input pairs | at most 2 | 0.041981 | mV | ff_3v6_m40 | 0.0118 | 0.041981 | met |
-| Open-loop DC gain at mid-supply, drawn folded cascode | at least 80 | 113.39 | dB | ff_3v6_85 | 113.39 | 115.16 | met |
-| Phase margin as a unity-gain buffer, 5 pF, drawn output stage and compensation | at least 55 | 62.215 | deg | ff_3v6_m40 level=0.5 | 62.215 | 81.694 | met |
+| Tracking error from 0.2 V to VDD - 0.2 V, 10 kOhm, drawn input pairs | at most 2 | 0.039732 | mV | ff_3v6_m40 | 0.010603 | 0.039732 | met |
+| Open-loop DC gain at mid-supply, drawn folded cascode | at least 80 | 113.46 | dB | ff_3v6_85 | 113.46 | 115.25 | met |
+| Phase margin as a unity-gain buffer, 5 pF, drawn output stage and compensation | at least 55 | 62.298 | deg | ff_3v6_m40 level=0.5 | 62.298 | 81.63 | met |
 
-Against the schematic with estimated wire loads (the previous sign-off
-run), the extracted leaves moved the gain margin from 13.3 dB to 14.6 dB
-and the worst 1 V settling from 157.9 ns to 157.6 ns, and left the phase
-margin at 62.2 degrees. The mismatch rows moved more (tracking over
-mismatch at typical 1.13 mV against 1.00 mV, offset sigma 0.44 mV against
-0.39 mV). A seed does not give the same draws on the two netlists, which
-differ in device order and content, and the change lies within the spread
-of a 30-sample estimate (about 13 % for a standard deviation).
+The mismatch rows moved from the previous CI run (tracking over mismatch at
+typical 1.30 mV against 1.13 mV, at the trimmed code 1.88 mV against
+1.23 mV, offset sigma 0.54 mV against 0.44 mV). The netlists differ in
+device order and content, so a seed does not give the same draws; a second
+set of 30 draws at typical (`signoff sim signoff/davit_rail.toml trim
+--corner tt_3v3_27 --seed 2`) gave 0.45 mV, 1.58 mV at the trimmed code and
+0.035 mV after trim. The tracking row at the trimmed code keeps 0.12 mV of
+margin in the CI run.
 
 The offset under supply ripple is held by the project's row
 ripple_offset_shift (bench/ripple.sp): unity gain, trim pins on the chip's
@@ -143,26 +151,35 @@ ground, 100 mVpp square ripple with 1 ns edges on VDD and then on the
 ground pin, at 10 MHz and at 50 MHz, in one transient a level. The figure
 is the largest change of the output's mean over whole periods against the
 mean with no ripple. The row runs at three corners in CI, since each
-transient takes 85 to 113 s of one core (CI run above); the other two
-corners were run by hand with `signoff sim signoff/davit_rail.toml ripple
---corner C -j 3` on the same deck and netlists. The table gives the largest
-shift at each corner and level, with the segment that sets it, and the
-largest peak-to-peak output ripple.
+transient takes about 1.1 core-minutes; the other two corners were run by
+hand with `signoff sim signoff/davit_rail.toml ripple --corner C -j 3` on
+the same deck and netlists. The table gives the largest shift at each
+corner and level, with the segment that sets it, and the largest
+peak-to-peak output ripple.
 
-| Corner | Input at 0.2 V | Mid-supply | Input at VDD - 0.2 V | Output ripple | Run |
+| Corner     | Input at 0.2 V | Mid-supply | Input at VDD - 0.2 V | Output ripple | Run |
 |---|---|---|---|---|---|
-| tt_3v3_27  | 0.094 mV (VDD, 10 MHz) | 0.100 mV (ground, 50 MHz) | 0.172 mV (ground, 10 MHz) | 150 mVpp | CI |
-| ss_3v0_85  | 0.103 mV (VDD, 10 MHz) | 0.085 mV (VDD, 50 MHz)    | 0.182 mV (ground, 10 MHz) | 150 mVpp | CI |
-| ff_3v6_m40 | 0.090 mV (VDD, 10 MHz) | 0.133 mV (ground, 50 MHz) | 0.185 mV (ground, 50 MHz) | 148 mVpp | CI |
-| ss_3v0_m40 | 0.116 mV (VDD, 10 MHz) | 0.140 mV (ground, 50 MHz) | 0.188 mV (ground, 10 MHz) | 151 mVpp | by hand |
-| ff_3v6_85  | 0.085 mV (VDD, 10 MHz) | 0.087 mV (VDD, 50 MHz)    | 0.158 mV (ground, 10 MHz) | 145 mVpp | by hand |
+| tt_3v3_27  | 0.088 mV (VDD, 10 MHz) | 0.105 mV (ground, 50 MHz) | 0.174 mV (ground, 50 MHz) | 149 mVpp | CI |
+| ss_3v0_85  | 0.096 mV (VDD, 10 MHz) | 0.078 mV (VDD, 50 MHz)    | 0.178 mV (ground, 10 MHz) | 150 mVpp | CI |
+| ff_3v6_m40 | 0.085 mV (VDD, 10 MHz) | 0.118 mV (ground, 50 MHz) | 0.188 mV (ground, 50 MHz) | 149 mVpp | CI |
+| ss_3v0_m40 | 0.110 mV (VDD, 10 MHz) | 0.170 mV (ground, 50 MHz) | 0.184 mV (ground, 10 MHz) | 151 mVpp | by hand |
+| ff_3v6_85  | 0.080 mV (VDD, 10 MHz) | 0.079 mV (VDD, 50 MHz)    | 0.157 mV (ground, 10 MHz) | 145 mVpp | by hand |
 
-Every shift is within 0.3 mV, the least margin 0.11 mV at ss_3v0_m40 with
-the input at VDD - 0.2 V. The output's own ripple, 138 to 151 mV peak to
+Every shift is within 0.3 mV, the least margin 0.11 mV at ff_3v6_m40 with
+the input at VDD - 0.2 V. The output's own ripple, 139 to 151 mV peak to
 peak, is larger than the supply's: at typical each 1 ns edge moves the
-output by up to 70 mV for about 40 ns (design note 28). The means are taken by the
-trapezoid rule between edges with a 0.25 ns step limit, to within about
-6 uV of a 0.1 ns step (design note 27).
+output by up to 70 mV for about 40 ns (design note 28). The means are taken
+by the trapezoid rule between edges with a 0.25 ns step limit, to within
+about 6 uV of a 0.1 ns step (design note 27).
+
+The noise bench prints each block's share of the output noise
+(davit/noise.py, from every device's spectrum). At ff_3v6_85, where the
+stretch row is tightest (59.5 uV against 60 uV in the CI run), the summing
+stage gives 45.9 uV, the input pairs 28.9 uV, the output stage 18.2 uV,
+the bias generator 15.9 uV and the trim DAC 4.8 uV, added in power. By hand
+at the same corner, 80 % of the power lay above 10 MHz, beyond the loop's
+bandwidth, and the largest single sources were the output-side cascodes
+MC2 and MD2 (design note 29).
 
 ## 3 Use
 
@@ -431,18 +448,22 @@ The agreement at each corner, from the model bench's logs of the CI run of
 section 2, is given below. Times are the longest of the six steps, and the
 loop fit's departure is the worst of the three levels.
 
-| Corner     | Model settling | Transistor settling | Worst difference | Loop fit departure | swing  |
-|------------|----------------|---------------------|------------------|--------------------|--------|
-| tt_3v3_27  | 143.4 ns       | 141.3 ns            | 7.9 %            | 1.1 %              | 221 mV |
-| ss_3v0_m40 | 161.1 ns       | 155.1 ns            | 9.1 %            | 1.1 %              | 227 mV |
-| ss_3v0_85  | 161.3 ns       | 157.5 ns            | 14.7 %           | 0.9 %              | 350 mV |
-| ff_3v6_m40 | 120.8 ns       | 119.2 ns            | 3.4 %            | 2.2 %              | 164 mV |
-| ff_3v6_85  | 127.1 ns       | 128.0 ns            | 13.2 %           | 1.4 %              | 229 mV |
+| Corner     | Model settling | Transistor settling | Worst difference | Loop fit departure | swing   | tilt_fall |
+|------------|----------------|---------------------|------------------|--------------------|---------|-----------|
+| tt_3v3_27  | 144.8 ns       | 142.0 ns            | 13.3 %           | 1.0 %              | 230 mV  | 0.80      |
+| ss_3v0_m40 | 163.5 ns       | 155.9 ns            | 9.5 %            | 1.0 %              | 413 mV  | 0.64      |
+| ss_3v0_85  | 166.9 ns       | 159.2 ns            | 9.5 %            | 1.0 %              | 1269 mV | 0.63      |
+| ff_3v6_m40 | 121.9 ns       | 119.7 ns            | 7.5 %            | 2.0 %              | 165 mV  | 0.57      |
+| ff_3v6_85  | 128.1 ns       | 128.6 ns            | 14.9 %           | 1.3 %              | 229 mV  | 0.57      |
 
-Every corner meets the specification's 15 %. The aim of 10 % is missed at
-ss_3v0_85 and ff_3v6_85, where a residual bump near the 1 mV band decides
-the settling time (design note 24). With the Miller fault planted, the
-model settles in 488 to 724 ns over the five corners.
+Every corner meets the specification's 15 %, ff_3v6_85 by 0.1 %. The aim
+of 10 % is missed at tt_3v3_27 and ff_3v6_85, where the falling step at
+VDD - 0.2 V decides: the model follows the transistors' trajectory to
+within a few millivolts down to the band, but not their 1 to 2 mV rebound
+near 90 ns (design note 32). At ss_3v0_85 the overshoot match still drives
+the swing to 1.27 V. With the Miller fault planted, the model settles in
+489 to 706 ns over the five corners, against 488 to 752 ns on its
+transistors.
 
 ## 9 Repository
 
