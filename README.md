@@ -85,8 +85,9 @@ The model's figures come from the Verilog-A model against the same
 transistors (section 8). The rows from the PSRR with the input at 0.2 V
 onwards are the project's own. The same benches at the crossings of the
 ranges, on the schematic, are in doc/crossings.rst (run on an earlier
-circuit). `.ci/run` took 10 min 42 s with every core and JOBS_TWO_TIME held
-to two cores (`taskset -c 0,1`, JOBS=2), with 309 tests passed.
+circuit). `.ci/run` took 10 min 42 s with every core and 25 min 26 s held
+to two cores (`taskset -c 0,1`, JOBS=2, both runs exit 0 with 309 tests
+passed), against the 30 minutes that CI may take on the smallest machine.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -151,8 +152,9 @@ ground, 100 mVpp square ripple with 1 ns edges on VDD and then on the
 ground pin, at 10 MHz and at 50 MHz, in one transient a level. The figure
 is the largest change of the output's mean over whole periods against the
 mean with no ripple. The row runs at three corners in CI, since each
-transient takes about 1.1 core-minutes; the other two corners were run by
-hand with `signoff sim signoff/davit_rail.toml ripple --corner C -j 3` on
+transient takes about 1.2 core-minutes (10.5 core-minutes for the nine runs
+of the two-core run), so the other two corners would add about 3.5 minutes
+to the two-core run's 25 min 26 s; they were run by hand with `signoff sim signoff/davit_rail.toml ripple --corner C -j 3` on
 the same deck and netlists. The table gives the largest shift at each
 corner and level, with the segment that sets it, and the largest
 peak-to-peak output ripple.
