@@ -154,8 +154,9 @@ is the largest change of the output's mean over whole periods against the
 mean with no ripple. The row runs at three corners in CI, since each
 transient takes about 1.2 core-minutes (10.5 core-minutes for the nine runs
 of the two-core run), so the other two corners would add about 3.5 minutes
-to the two-core run's 25 min 26 s; they were run by hand with `signoff sim signoff/davit_rail.toml ripple --corner C -j 3` on
-the same deck and netlists. The table gives the largest shift at each
+to the two-core run's 25 min 26 s; they were run by hand with
+`signoff sim signoff/davit_rail.toml ripple --corner C -j 3` on the same
+deck and netlists. The table gives the largest shift at each
 corner and level, with the segment that sets it, and the largest
 peak-to-peak output ripple.
 
