@@ -19,6 +19,10 @@ class SimulationError(RuntimeError):
     pass
 
 
+class NoFigures(SimulationError):
+    """A run that ended cleanly but printed no 'name = number' line."""
+
+
 def startup_file(folder, osdi=None):
     """A .spiceinit that loads the kit's OSDI models, and any others given, and keeps ngspice on one thread."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -62,7 +66,7 @@ def parse(log, where="ngspice", returncode=0):
         if match:
             values[match[1].lower()] = float(match[2])
     if not values:
-        raise SimulationError(f"{where}: no 'name = number' line was printed")
+        raise NoFigures(f"{where}: no 'name = number' line was printed")
     if bad := [key for key, value in values.items() if not math.isfinite(value)]:
         raise SimulationError(f"{where}: {', '.join(bad)} is not finite")
     return values

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from davit import corners, ngspice
 from davit.corners import ROOT
-from davit.ngspice import SimulationError
+from davit.ngspice import NoFigures, SimulationError
 
 TOP = ROOT / "spice" / "davit_rail.spice"
 NETLISTS = ROOT / "build" / "netlist"
@@ -251,9 +251,7 @@ class Bench:
         # A deck that printed nothing is named by what it lacks, as one that printed only part.
         try:
             values = self.run(self.deck(points), self.folder, name)
-        except SimulationError as error:
-            if "no 'name = number' line" not in str(error):
-                raise
+        except NoFigures:
             values = {}
         labels = [label(code, temp) for code, temp in points]
         if missing := [item for item in labels if item not in values]:
