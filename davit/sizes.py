@@ -5,6 +5,8 @@
 import re
 from pathlib import Path
 
+from davit import extract
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("davit_input", "davit_summing", "davit_output", "davit_bias", "davit_trim")
 MARK = "sizes written by make size"
@@ -76,8 +78,6 @@ def netlists(devices, source=ROOT / "build" / "netlist"):
 
 GRID_NM = 5
 SIZE = re.compile(r"(?i)(?<=\s)([wl])=(\S+)")
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-VALUE = re.compile(r"(?i)^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(m|u|n|p)?$")
 
 
 def off_grid(text, grid_nm=GRID_NM):
@@ -91,10 +91,10 @@ def off_grid(text, grid_nm=GRID_NM):
         if fields[0][0] != "+":
             device = fields[0]
         for key, text_value in SIZE.findall(line):
-            match = VALUE.match(text_value)
-            if not match:
-                raise ValueError(f"{device}: {key}={text_value} is not a size")
-            nanometres = float(match[1]) * SCALE[(match[2] or "").lower()] / 1e-9
+            try:
+                nanometres = extract.number(text_value) / 1e-9
+            except extract.ExtractError as error:
+                raise ValueError(f"{device}: {key}={text_value} is not a size") from error
             if abs(nanometres / grid_nm - round(nanometres / grid_nm)) > 1e-6:
                 found.append((device, key.lower(), text_value))
     return found
