@@ -37,10 +37,14 @@ MODEL    := build/model/davit_rail.osdi
 all: typical
 
 # The table is printed even when a row is missed, and the status is kept.
+# The run gets its own folder, since signoff shortens a long default name.
+TYPICAL_OUT := build/typical
+
 typical: netlist extract model
-	@status=0; \
-	$(SIGNOFF) sim signoff/davit_rail.toml $(BENCHES) --corner tt_3v3_27 --samples 0 -j $(JOBS) || status=$$?; \
-	cat build/signoff/davit_rail.sim.$$(echo $(BENCHES) | tr " " "+")/spec/table.md || status=1; \
+	@rm -rf $(TYPICAL_OUT); status=0; \
+	$(SIGNOFF) sim signoff/davit_rail.toml $(BENCHES) --corner tt_3v3_27 --samples 0 -j $(JOBS) \
+	    --out $(TYPICAL_OUT) || status=$$?; \
+	cat $(TYPICAL_OUT)/spec/table.md || status=1; \
 	exit $$status
 
 # ---------------------------------------------------------------------------
