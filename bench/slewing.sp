@@ -8,19 +8,21 @@
 * ---------------------------------------------------------------------------
 * Schedule
 * ---------------------------------------------------------------------------
-* Each step has a 1 ns edge and a 400 ns hold. The moves between groups of
-* steps are 100 ns ramps, slower than the buffer's slew, followed by 200 ns
-* at rest, so that they are not steps themselves and every step and kick
-* starts from a settled output.
-.param edge=1n hold=400n ramp=100n rest=200n burst=50n
-.param period={edge+hold} move={ramp+rest}
+* Each step has a 1 ns edge. The 1 V steps are held 400 ns; the full-range
+* and 2 V steps slew for up to 200 ns at the slow corners, so they are held
+* 600 ns, which leaves their last 200 ns as far from the edge as a 1 V
+* step's. The moves between groups of steps are 100 ns ramps, slower than
+* the buffer's slew, followed by 200 ns at rest, so that they are not steps
+* themselves and every step and kick starts from a settled output.
+.param edge=1n hold=400n long=600n ramp=100n rest=200n burst=50n
+.param period={edge+hold} wide={edge+long} move={ramp+rest}
 
 * Full range and 1 V at 0.2 V
-.param t1=400n t2={t1+period} t3={t2+period} t4={t3+period}
+.param t1=400n t2={t1+wide} t3={t2+wide} t4={t3+period}
 
 * 2 V and 1 V about mid-supply, 1 V at VDD - 0.2 V
-.param r1={t4+period}  t5={r1+move}  t6={t5+period}
-.param r2={t6+period}  t7={r2+move}  t8={t7+period}
+.param r1={t4+period}  t5={r1+move}  t6={t5+wide}
+.param r2={t6+wide}    t7={r2+move}  t8={t7+period}
 .param r3={t8+period}  t9={r3+move}  t10={t9+period}
 
 * Kicks at VDD - 0.2 V, mid-supply and 0.2 V

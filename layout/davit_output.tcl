@@ -375,10 +375,10 @@ proc place_cap {name left bottom right} {
 # ---------------------------------------------------------------------------
 
 # The generator already puts Via1 and a Metal2 pad on each end.
-proc place_resistor {name left top} {
+proc place_resistor {name left top {model rsil}} {
     global devices
     box values 0 0 0 0
-    magic::gencell sg13g2::rsil $name w [size_of $devices $name w] \
+    magic::gencell sg13g2::$model $name w [size_of $devices $name w] \
         l [size_of $devices $name l] bar 0 guard 0
     lassign [bounds $name] x1 y1 x2 y2
     shift $name [expr {$left - $x1}] [expr {$top - $y2}]
@@ -426,6 +426,81 @@ set rz2 [place_resistor RZ2 [expr {[lindex $c2 0] + 2.0}] $resistor_top]
 connect_resistor $rz1 FT2 $cap_bottom
 connect_resistor $rz2 FB2 $cap_bottom
 
+# ---------------------------------------------------------------------------
+# Gate snubbers east of RZ2
+# ---------------------------------------------------------------------------
+
+# Resistor ends on the upper GP and GN tracks, run out east on Metal3 past
+# the zero resistors, whose bodies they cross.
+proc snubber_resistor {name left track net} {
+    global upper reach extblock
+    set resistor [place_resistor $name $left [expr {$track + 19.0}] rppd]
+    lassign $resistor upper_end lower_end bounds
+    lassign $bounds x1 y1 x2 y2
+    lappend extblock [micron [expr {$x1 - 0.18}]] [micron [expr {$y1 - 0.18}]] \
+        [micron [expr {$x2 + 0.18}]] [micron [expr {$y2 + 0.18}]]
+    lassign $lower_end x y
+    set y_track [dict get $upper $net]
+    set half [expr {[width_of $net] / 2.0}]
+    set start [lindex [lsort -real $reach(upper,$net)] end]
+    paint_box m3 $start [expr {$y_track - $half}] [expr {$x + 0.3}] [expr {$y_track + $half}]
+    stub m2 $x $y $y_track
+    cut 2 $x $y_track 0.2 [expr {[width_of $net] - 0.1}]
+    return $resistor
+}
+
+# Upper resistor end to a capacitor's bottom plate on Metal5, by way of y
+proc snubber_plate {resistor frame y} {
+    lassign [lindex $resistor 0] x top
+    set landing [expr {$top + 0.6}]
+    stub m2 $x $top $landing
+    paint_box m3 [expr {$x - 0.3}] [expr {$landing - 0.3}] [expr {$x + 0.3}] [expr {$landing + 0.3}]
+    paint_box m4 [expr {$x - 0.3}] [expr {$landing - 0.3}] [expr {$x + 0.3}] [expr {$landing + 0.3}]
+    cut 2 $x $landing
+    cut 3 $x $landing
+    cut 4 $x $landing
+    paint_box m5 [expr {$x - 0.5}] [expr {min($landing, $y) - 0.5}] [expr {$x + 0.5}] [expr {max($landing, $y) + 0.5}]
+    paint_box m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {[lindex $frame 0] + 1.0}] [expr {$y + 0.5}]
+}
+
+# A capacitor's TopMetal1 plate to a Metal3 rail, through a stack west of
+# the capacitor at tap, with a Metal3 spur up from the rail where tap is off it
+proc snubber_rail {frame rail_y tap} {
+    global plate_inset
+    set x [expr {[lindex $frame 0] - 3.0}]
+    if {$tap != $rail_y} {
+        paint_box m3 [expr {$x - 0.6}] $rail_y [expr {$x + 0.6}] $tap
+    }
+    paint_box m5 [expr {$x - 0.8}] [expr {$tap - 0.8}] [expr {$x + 0.8}] [expr {$tap + 0.8}]
+    paint_box m4 [expr {$x - 0.6}] [expr {$tap - 0.6}] [expr {$x + 0.6}] [expr {$tap + 0.6}]
+    cut 3 $x $tap 0.9 0.9
+    cut 4 $x $tap 0.9 0.9
+    cut 5 $x $tap 1.0 1.0
+    paint_box m6 [expr {$x - 1.0}] [expr {$tap - 1.0}] \
+        [expr {[lindex $frame 0] + $plate_inset + 3.0}] [expr {$tap + 1.0}]
+}
+
+set extblock {}
+set snubber_left [expr {[lindex $rz2 2 2] + 4.0}]
+set rsn [snubber_resistor RSN $snubber_left [dict get $upper GN] GN]
+set rsp [snubber_resistor RSP [expr {$snubber_left + 3.0}] [dict get $upper GP] GP]
+
+# Both capacitors flush with C2's east edge
+set snubber_cap_x [expr {$snubber_left + 10.0}]
+set csn [place_cap CSN $snubber_cap_x [expr {$vss_y + $rail_width / 2.0 + 1.0}] [lindex $c2 2]]
+set csp [place_cap CSP $snubber_cap_x [expr {[lindex $csn 3] + $cap_gap + 1.0}] [lindex $c2 2]]
+
+snubber_plate $rsp $csp [expr {([lindex $csp 1] + [lindex $csp 3]) / 2.0}]
+snubber_plate $rsn $csn [expr {[lindex $csn 1] + 4.0}]
+
+# The rails run east under the snubber capacitors.
+set snubber_east [lindex $csp 2]
+foreach y [list $vss_y $vdd_y] {
+    paint_box m3 $block_east [expr {$y - $rail_width / 2.0}] $snubber_east [expr {$y + $rail_width / 2.0}]
+}
+snubber_rail $csp $vdd_y [expr {[lindex $csp 3] - 4.0}]
+snubber_rail $csn $vss_y [expr {[lindex $csn 1] + 16.0}]
+
 # The TopMetal1 plates of both capacitors are one OUT plate.
 paint_box m6 [expr {[lindex $c1 0] + $plate_inset}] [expr {[lindex $c1 1] + $plate_inset}] \
     [expr {[lindex $c2 2] - $plate_inset}] [expr {[lindex $c2 3] - $plate_inset}]
@@ -453,6 +528,10 @@ foreach net {GP GN VABP VABN VBN VBP} {
         port_label $net $x [dict get $upper $net] m3
     }
 }
+
+# Magic writes no EXTBlock over rppd, so the top cell carries it as a mask
+# hint for the kit's LVS.
+property MASKHINTS_EXTBLOCK $extblock
 
 select top cell
 foreach name {VDD VSS GP GN FT2 FB2 OUT VBP VBN VABP VABN} {

@@ -2,6 +2,7 @@
 # test_slewing.py    Travel and hold of large steps, on stand-ins and arrays
 # ---------------------------------------------------------------------------
 
+import functools
 import math
 
 import numpy as np
@@ -14,7 +15,6 @@ from test_benches import EDGE, ringing_error, standin
 
 CORNER = corners.corner("tt_3v3_27")
 STEPS, KICKS = 10, 3
-HOLD_END = 401e-9     # from the start of a step's edge to the next move
 
 
 def slewing_bench(folder, top, **params):
@@ -26,18 +26,24 @@ def slewing_bench(folder, top, **params):
     return slewing.measure(read_raw(folder / "slewing.raw"), STEPS, KICKS)
 
 
-def ringing_travel(frequency, damping):
+def hold_end(event):
+    """Time from the start of a step's edge to the next move, 401 or 601 ns."""
+    return round(event.hold_end - event.start, 9)
+
+
+@functools.cache
+def ringing_travel(frequency, damping, end):
     """Travel of the second-order response to a unit linear edge until the hold ends, over the step."""
-    times = np.arange(EDGE, HOLD_END, 0.01e-9)
+    times = np.arange(EDGE, end, 0.01e-9)
     errors = np.array([ringing_error(time, frequency, damping) for time in times])
     # The error is the input less the output, and the output only rises
     # during the edge, from zero to 1 - error.
     return (1 - errors[0]) + float(np.sum(np.abs(np.diff(errors))))
 
 
-def ringing_hold(frequency, damping):
+def ringing_hold(frequency, damping, end):
     """Peak-to-peak of the same response over the last 200 ns of the hold."""
-    times = np.arange(HOLD_END - 200e-9, HOLD_END, 0.01e-9)
+    times = np.arange(end - 200e-9, end, 0.01e-9)
     errors = [ringing_error(time, frequency, damping) for time in times]
     return max(errors) - min(errors)
 
@@ -46,10 +52,10 @@ def ringing_hold(frequency, damping):
 # The bench on stand-ins
 # ---------------------------------------------------------------------------
 
-def exponential_hold(tau):
+def exponential_hold(tau, end):
     """Peak-to-peak over the last 200 ns of the hold of a single pole's response to a unit linear edge."""
     scale = tau / EDGE * math.expm1(EDGE / tau)
-    return scale * (math.exp(-(HOLD_END - 200e-9) / tau) - math.exp(-HOLD_END / tau))
+    return scale * (math.exp(-(end - 200e-9) / tau) - math.exp(-end / tau))
 
 
 def test_exponential_steps_travel_once(tmp_path):
@@ -62,7 +68,7 @@ def test_exponential_steps_travel_once(tmp_path):
     for event in steps:
         assert event.ratio == pytest.approx(1.0, abs=2e-3), event.name
         size = abs(event.after - event.before)
-        assert event.hold_pp == pytest.approx(size * exponential_hold(tau), rel=0.02), event.name
+        assert event.hold_pp == pytest.approx(size * exponential_hold(tau, hold_end(event)), rel=0.02), event.name
     # OUT is a source in the stand-in, so a kick cannot move it.
     for event in found:
         if event.kind == "kick":
@@ -75,17 +81,18 @@ def test_exponential_steps_travel_once(tmp_path):
 @pytest.mark.parametrize("damping, tolerance", [(0.5, 2e-3), (0.25, 1e-2)])
 def test_ringing_steps_travel_their_known_excess(tmp_path, damping, tolerance):
     frequency = 10e6
-    travel = ringing_travel(frequency, damping)
-    assert travel > 1.3
     found = slewing_bench(tmp_path, "ringing", ring_freq=frequency, ring_damping=damping)
     steps = [event for event in found if event.kind == "step"]
     assert {event.after > event.before for event in steps} == {True, False}
+    assert sorted({hold_end(event) for event in steps}) == [401e-9, 601e-9]
     for event in steps:
+        travel = ringing_travel(frequency, damping, hold_end(event))
+        assert travel > 1.3
         assert event.ratio == pytest.approx(travel, rel=tolerance), event.name
     if damping == 0.25:
-        hold = ringing_hold(frequency, damping)
         for event in steps:
             size = abs(event.after - event.before)
+            hold = ringing_hold(frequency, damping, hold_end(event))
             assert event.hold_pp == pytest.approx(hold * size, rel=0.1, abs=20e-6), event.name
 
 
