@@ -79,12 +79,20 @@ def drawn_leaf(cell):
 
 
 def connections(text):
-    """{instance cell: [top-level nets in port order]} from the top level's instance lines."""
-    found = {}
+    """{instance cell: [top-level nets in port order]} from the top level's instance lines.
+
+    A zero-volt source (a loop probe) is a wire, so the net on its first node
+    is counted as the net on its second.
+    """
+    found, joined = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("v") and words[3] == "0":
+            joined[words[1].upper()] = words[2].upper()
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and words[-1] in PLACEMENT:
-            found[words[-1]] = [net.upper() for net in words[1:-1]]
+            found[words[-1]] = [joined.get(net.upper(), net.upper()) for net in words[1:-1]]
     missing = set(PLACEMENT) - set(found)
     if missing:
         raise FloorplanError(f"no instance of {' '.join(sorted(missing))} in the top level")

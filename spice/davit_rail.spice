@@ -16,8 +16,14 @@
 xbias    VDD VSS IBIAS VBP VCP VCN VBN VBT VBS VTP VTN            davit_bias
 xinput   VDD VSS INP INN VTN VTP FT1 FT2 FB1 FB2                  davit_input
 xsumming VDD VSS FT1 FT2 FB1 FB2 GP GN VBS VCP VCN VBN VABP VABN  davit_summing
-xoutput  VDD VSS GP GN FT2 FB2 OUT VBP VBN VABP VABN              davit_output
+xoutput  VDD VSS GPO GNO FT2 FB2 OUT VBP VBN VABP VABN            davit_output
 xtrim    VDD VSS T0 T1 T2 T3 T4 T5 VBT FT1 FT2                    davit_trim
+
+* Gate probes
+* The local-loop bench breaks the output stage's own loop in these two
+* sources, between the summing stage's gate drive and the output leaf.
+VPGP     GPO   GP    0
+VPGN     GNO   GN    0
 
 * ---------------------------------------------------------------------------
 * Wire loads between blocks
