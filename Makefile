@@ -16,7 +16,7 @@ PYTHON_EXE ?= python3
 OPENVAF  ?= openvaf
 CONFIGS  := $(wildcard signoff/*.toml)
 RUNNABLE := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := openloop loop psrr ripple tracking settling noise quiescent function startup trim model
+BENCHES  := openloop loop local psrr ripple tracking settling slewing noise quiescent function startup trim model
 
 # The included netlist rules come first, so the default goal is named here.
 .DEFAULT_GOAL := all

@@ -33,6 +33,8 @@ SLEW_SPAN    = (0.2, 0.8)
 CALIBRATIONS = 8
 RUN_LIMIT    = 25
 MIRROR_SWING = 0.05       # start of its calibration
+OFFSET_PROBE = 10e-6      # offset step of the instances that measure the model's response to its offsets
+OFFSETS      = ("vos_n", "vos_p", "vos_both")
 
 LOOP_FIT_LOW   = 100e3
 LOOP_FIT_ERROR = 0.1      # far above a sound fit, so that a faulty circuit still gets its model
@@ -216,6 +218,33 @@ def worst_error(transistor, model):
     errors = {key: abs(model[key] - transistor[key]) / transistor[key] * 100 for key in transistor}
     key = max(errors, key=errors.get)
     return errors[key], key
+
+
+def sweep_offsets(sweep, vdd):
+    """V(OUT) - V(INP) of the transistors' common-mode sweep at each level, interpolated."""
+    common, out = numpy.asarray(sweep[1], float), numpy.asarray(sweep[2], float)
+    volts = [level_volts(vdd, level) for level in LEVELS]
+    if len(common) < 2 or common[0] > volts[0] + SWEEP_STEP / 2 or common[-1] < volts[-1] - SWEEP_STEP / 2:
+        raise ModelError(f"the sweep does not span {volts[0]:g} to {volts[-1]:g} V")
+    return {level: float(numpy.interp(volt, common, out - common)) for level, volt in zip(LEVELS, volts)}
+
+
+def solve_offsets(present, found, probed, target):
+    """vos_n, vos_p and vos_both that give the target offsets at the three levels.
+
+    found[level] is the model's offset with the present values, probed[name][level] its offset with
+    OFFSET_PROBE added to that one, and target[level] the transistors'. The model's offset is affine
+    in the three, so one probe of each is enough.
+    """
+    matrix = numpy.array([[(probed[name][level] - found[level]) / OFFSET_PROBE for name in OFFSETS]
+                          for level in LEVELS])
+    wanted = [target[level] - found[level] for level in LEVELS]
+    if not numpy.all(numpy.isfinite(matrix)) or not numpy.all(numpy.isfinite(wanted)):
+        raise ModelError("an offset of the model or the transistors is not finite")
+    if numpy.linalg.cond(matrix) > 1e3:
+        raise ModelError("the offsets at the three levels cannot separate vos_n, vos_p and vos_both")
+    change = numpy.linalg.solve(matrix, wanted)
+    return {name: float(present[name] + step) for name, step in zip(OFFSETS, change)}
 
 
 # ---------------------------------------------------------------------------
@@ -407,6 +436,37 @@ def model_steps(circuit, parameters, tag):
     return {level: (columns[0], columns[index + 1]) for index, level in enumerate(LEVELS)}
 
 
+def model_offsets(circuit, cards, tag):
+    """V(OUT) - V(INP) of each model card in unity gain at each level, in one run."""
+    lines = []
+    for name, parameters in cards.items():
+        lines += [model_card(parameters, f"davit_rail_{name}"),
+                  f"IBIAS_{name}  vdd   ibias_{name} 10u",
+                  f"N_{name}  vdd 0 inp out_{name} out_{name} ibias_{name} vdd 0 0 0 0 0 davit_rail_{name}",
+                  f"CLOAD_{name}  out_{name}   0     {LOAD:g}"]
+    lines += [f"VDD    vdd   0     {circuit.vdd:g}", f"VIN    inp   0     {circuit.vdd / 2:g}", ".control"]
+    for level in LEVELS:
+        lines += [f"alter vin dc={level_volts(circuit.vdd, level):.6g}", "op"]
+        for name in cards:
+            lines += [f"let offset_{name}_{level_name(level)} = v(out_{name}) - v(inp)",
+                      f"print offset_{name}_{level_name(level)}"]
+    lines.append(".endc")
+    values = circuit.simulate(tag, lines, transistors=False)
+    wanted = [f"offset_{name}_{level_name(level)}" for name in cards for level in LEVELS]
+    if missing := [key for key in wanted if key not in values]:
+        raise ModelError(f"the offset run printed no {', '.join(missing)}")
+    return {name: {level: values[f"offset_{name}_{level_name(level)}"] for level in LEVELS} for name in cards}
+
+
+def fit_offsets(circuit, model, target):
+    """The model's offsets set to the transistors' at 0.2 V, mid-supply and VDD - 0.2 V."""
+    cards = {"present": model}
+    cards.update({name: {**model, name: model[name] + OFFSET_PROBE} for name in OFFSETS})
+    found = model_offsets(circuit, cards, "model_offset_fit")
+    model.update(solve_offsets(model, found["present"], found, target))
+    return model
+
+
 # ---------------------------------------------------------------------------
 # Parameters
 # ---------------------------------------------------------------------------
@@ -431,8 +491,8 @@ def level_volts(vdd, level):
 
 
 def parameters(figures, vdd):
-    """Model parameters from the transistor figures of one corner, before the slew calibration,
-    and the worst departure of the three loop fits."""
+    """Model parameters from the transistor figures of one corner, before the offset fit and the
+    slew calibration, and the worst departure of the three loop fits."""
     loop = {level: fit_loop(frequency, gain, values["ugb_mhz"] * 1e6)
             for level, (values, frequency, gain) in figures["loop"].items()}
 
@@ -454,9 +514,9 @@ def parameters(figures, vdd):
         "fall_p":    slew[0]["fall"] * CMILLER,
         "both_rise": 0.0,
         "both_fall": 0.0,
-        "tilt_fall": 0.0,
         "vos_n":     float(error[-1]),
         "vos_p":     float(error[0]),
+        "vos_both":  0.0,
         "on_n":      on_n,
         "width_n":   width_n,
         "on_p":      on_p,
@@ -480,14 +540,12 @@ def calibrate(circuit, model, transistor):
     overshoot after the 1 V steps are the transistors'.
 
     The lower rail sets the PMOS pair's currents, mid-supply the gain with both pairs, and the upper
-    rail the NMOS pair's rising current and the growth of the falling one with the output level. The
-    steps at the rails pass the other pair's turn-on, so the updates are damped to avoid swinging
-    between them. A wider mirror swing leaves more of the mirror's lag at the end of a slew, and more
-    overshoot.
+    rail the NMOS pair's rising current. The steps at the rails pass the other pair's turn-on, so the
+    updates are damped to avoid swinging between them. A wider mirror swing leaves more of the
+    mirror's lag at the end of a slew, and more overshoot.
     """
     target = {level: slews(*transistor[level]) for level in LEVELS}
     target_overshoot = overshoots(transistor)
-    height = (centre(circuit.vdd, 1) - circuit.vdd / 2) / circuit.vdd
     for attempt in range(CALIBRATIONS):
         waves = model_steps(circuit, model, f"model_calibration_{attempt + 1}")
         found = overshoots(waves)
@@ -498,10 +556,10 @@ def calibrate(circuit, model, transistor):
             ratio = {level: target[level][direction] / modelled[level][direction] for level in LEVELS}
             model[f"{direction}_p"] *= math.sqrt(ratio[0])
             model[f"both_{direction}"] = (1 + model[f"both_{direction}"]) * math.sqrt(ratio[0.5]) - 1
-        # Both pairs conduct through the falling step at the upper rail as at mid-supply, where it
-        # falls more slowly, so that step sets the fall's growth with the output level, not fall_n.
+        # Both pairs conduct through the falling step at the upper rail, as through the one at
+        # mid-supply, so fall_n keeps the transistors' slope there. Scaling it as well has no fixed
+        # point, since both_fall and fall_p then undo it.
         model["rise_n"] *= math.sqrt(target[1]["rise"] / modelled[1]["rise"])
-        model["tilt_fall"] += 0.5 * math.log(target[1]["fall"] / modelled[1]["fall"]) / height
     return model
 
 
@@ -513,8 +571,8 @@ UNITS = {
     "gm_n": ("gm_n_us", 1e6), "gm_p": ("gm_p_us", 1e6),
     "rise_n": ("rise_n_ua", 1e6), "fall_n": ("fall_n_ua", 1e6),
     "rise_p": ("rise_p_ua", 1e6), "fall_p": ("fall_p_ua", 1e6),
-    "both_rise": ("both_rise_pct", 100), "both_fall": ("both_fall_pct", 100), "tilt_fall": ("tilt_fall", 1),
-    "vos_n": ("vos_n_uv", 1e6), "vos_p": ("vos_p_uv", 1e6),
+    "both_rise": ("both_rise_pct", 100), "both_fall": ("both_fall_pct", 100),
+    "vos_n": ("vos_n_uv", 1e6), "vos_p": ("vos_p_uv", 1e6), "vos_both": ("vos_both_uv", 1e6),
     "on_n": ("on_n_v", 1), "width_n": ("width_n_mv", 1e3),
     "on_p": ("on_p_v", 1), "width_p": ("width_p_mv", 1e3),
     "mirror_n": ("mirror_n_ns", 1e9), "mirror_p": ("mirror_p_ns", 1e9),  "swing": ("swing_mv", 1e3),
@@ -524,7 +582,7 @@ UNITS = {
 }
 
 
-def report(model, transistor, modelled):
+def report(model, transistor, modelled, offsets):
     error, (level, direction) = worst_error(transistor, modelled)
     lines = [f"settling_error_pct = {error:.6g}",
              f"worst_level = {level:g}",
@@ -535,6 +593,9 @@ def report(model, transistor, modelled):
         tag = f"{direction}_{level_name(level)}"
         lines.append(f"model_{tag}_ns = {value * 1e9:.6g}")
         lines.append(f"transistor_{tag}_ns = {transistor[level, direction] * 1e9:.6g}")
+    for level in LEVELS:
+        lines.append(f"model_offset_{level_name(level)}_uv = {offsets['model'][level] * 1e6:.6g}")
+        lines.append(f"transistor_offset_{level_name(level)}_uv = {offsets['transistor'][level] * 1e6:.6g}")
     for key, value in model.items():
         name, scale = UNITS[key]
         lines.append(f"{name} = {20 * math.log10(value) if scale is None else value * scale:.6g}")
@@ -544,15 +605,18 @@ def report(model, transistor, modelled):
 def agreement(circuit):
     figures = transistor_figures(circuit)
     model, fit_error = parameters(figures, circuit.vdd)
+    offsets = {"transistor": sweep_offsets(figures["sweep"], circuit.vdd)}
+    model = fit_offsets(circuit, model, offsets["transistor"])
     model = calibrate(circuit, model, figures["steps"])
     waves = model_steps(circuit, model, "model_steps")
+    offsets["model"] = model_offsets(circuit, {"model": model}, "model_offsets")["model"]
     transistor, modelled = {}, {}
     for level in LEVELS:
         for direction, value in settling(*figures["steps"][level]).items():
             transistor[level, direction] = value
         for direction, value in settling(*waves[level]).items():
             modelled[level, direction] = value
-    return report(model, transistor, modelled) + [f"loop_fit_error_pct = {fit_error * 100:.4g}"]
+    return report(model, transistor, modelled, offsets) + [f"loop_fit_error_pct = {fit_error * 100:.4g}"]
 
 
 def signoff_circuit():

@@ -612,3 +612,231 @@ ss_3v0_85 and ff_3v6_85 with `python3 -m davit.model --corner C`:
 The third is kept. Its first build gave no operating point at all, since
 the level divided by V(VDD, VSS), which is zero where ngspice starts its
 iterations; the divisor is now sqrt(V(VDD, VSS)^2 + 0.01).
+
+tilt_fall was taken out again once the gate snubbers were placed (notes 33 and 36).
+
+33 Ringing and lock after large steps
+=====================================
+
+The slewing bench (1 ns edges through 1 kOhm onto 5 pF, trim at mid-code,
+step limit 0.1 ns) on the landed circuit at tt_3v3_27, extracted core,
+gave a travel ratio of 179 and a hold of 951 mV: the 2 V fall about
+mid-supply (2.65 V to 0.65 V) locked into an oscillation of about 0.7 V
+peak to peak near 170 MHz that lasted until the next step, and ten cycles
+of 3 mA at 200 MHz into OUT at rest at mid-supply left 1067 mV peak to peak
+that never decayed. The margins at rest (62 deg at INN) were met at the same
+operating point.
+
+The loop that rings is the output stage's local loop, OUT through C1 and
+RZ1 (C2 and RZ2) into FT2 (FB2), through the cascode MC2 (MD2) to GP (GN)
+and through MPO (MNO) back to OUT. Its return ratio was taken at the output
+devices' common drain, with the drains split from OUT in a copy of the
+extracted netlist and Tian's probe in the break, INN held at DC, and the
+operating point frozen in the slew: OUT, GP and GN held at DC only (1 kH
+inductors) at the values of a 2 V step's transient, and each Miller
+capacitor's current (91 to 105 uA) supplied by a source. At tt_3v3_27:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Landed circuit
+     - With the gate snubbers (drawn, extracted)
+   * - At rest, OUT at 0.65 V and 2.65 V
+     - 13.7 and 11.1 deg at 256 and 260 MHz
+     - 56.8 and 51.8 deg at 196 and 205 MHz
+   * - 2 V fall, OUT at 1.99, 1.66 and 1.01 V
+     - 0.3, -1.6 and -3.0 deg at 247 to 270 MHz
+     - 44.5, 42.3 and 41.1 deg at 189 to 211 MHz
+   * - 2 V rise, OUT at 1.23, 1.69 and 2.14 V
+     - 10.8, 10.7 and 10.4 deg at 245 to 250 MHz
+     - 55.2, 54.6 and 53.6 deg at 185 to 192 MHz
+
+The local loop had little margin even at rest, and lost the rest in a fall,
+where MC2 and MD2 drop from 75 to 105 uA at rest to 19 to 33 uA, since the
+input pair's whole tail current and the Miller current leave the cascodes
+that little. Its crossing near 250 MHz sits between two integrators, the
+load on OUT and the gate capacitance at GP and GN, and the only damping is
+the cascodes' 1/gm in series with RZ1 and RZ2. In transient, a pulse of
+100 uA for 0.9 ns into OUT 40 ns into the same fall grew from 48 mV to
+1.34 V peak to peak in the difference against the run without it over the
+next 110 ns on the landed circuit, and decayed from 13.9 mV to 0.07 mV
+within 10 ns on the mended one (by hand, at a 0.05 ns step).
+
+More cascode current was tried first, by hand at tt_3v3_27 with ideal
+sources of 40 uA into FT2 and out of FB2: the 2 V fall's travel rose to 77
+and the kick at mid-supply locked as well, since the extra current also
+raises the output devices' current and their gm. A plain 1 pF from GP and
+GN to the rails gave a travel of 1.34, and RZ1 and RZ2 shorted gave 1.44.
+The repair is a series RC from GP to VDD and from GN to VSS (RSP, CSP, RSN,
+CSN: 4 kOhm rppd and 1 pF MIM each), whose conductance above 40 MHz damps
+the loop at its crossing. Values from 2 to 8 kOhm and 0.5 to 1 pF all
+brought the 2 V fall below a travel of 1.08 at ss_3v0_85 and ff_3v6_m40
+(by hand, ideal elements); 4 kOhm and 1 pF gave the least at ss_3v0_85
+(1.003) and 0.001 more than the least at ff_3v6_m40 (1.033).
+
+Cost, from the signoff runs of the README's results against those of the
+previous results: the worst phase margin is 62.4 deg (62.3 before), the
+worst settling time of the 1 V steps 141 ns at tt_3v3_27 (159 ns at
+ss_3v0_85 before; see the README for every corner), the quiescent current
+0.641 mA, unchanged, and the output leaf keeps its 126.4 um by 121.1 um
+outline, since the two capacitors and resistors fill the free corner below
+C2. On the mended core the slewing bench gives a travel ratio of at most
+1.115 (ff_3v6_m40), a hold of at most 0.092 mV (ss_3v0_85, the 1 V fall
+from VDD - 0.2 V) and a kick of at most 0.0067 mV over the five corners
+(signoff sim slewing, all corners, extracted core).
+
+With the snubbers left out again (the patch tests/faults/gate_snubber_removed.patch,
+applied by hand to a clone and run through the slewing bench at tt_3v3_27),
+the three slewing rows are missed: see the README's fault table.
+
+The settling and function benches keep their 1 ns step: with the step
+halved at tt_3v3_27 (by hand, each run folder of a signoff sim with its
+tran step edited), the settling times moved by at most 0.8 % (the rise at
+mid-supply, 110.3 ns to 109.4 ns; the row's figure, 141 ns, by 0.01 %) and
+the function error by 0.01 % (0.05892 mV). The small step's overshoot, which
+no row holds, moved from 6.87 % to 6.73 % at 0.2 V, and to 6.69 % at a
+quarter of the step, so the 1 ns step reads it about 0.2 points high.
+
+34 The snubbers' first drawing
+==============================
+
+The first drawing stacked two square 1 pF capacitors (25.8 um sides) under
+C2. The upper one's frame reached within 0.3 um of C2's, so their Metal5
+bottom plates merged, which joined SP to C2's plate (lvs) and broke MIM.b
+and TM1.b (drc); its VDD tap lay above its top plate, and the rppd bodies
+had no EXTBlock, so the kit's LVS saw no resistor. The capacitors are now
+32 um by 20.8 um, of the same area, the taps lie inside each plate with a
+Metal3 spur from the rail, and the top cell carries the rppd bodies as an
+EXTBlock mask hint, as in davit_summing.
+
+35 Holds too short for the full-range steps
+===========================================
+
+With every step held 400 ns, the mended circuit missed slewing_hold by
+large factors on its full-range steps (32 mV at tt_3v3_27, 54 mV at
+ss_3v0_85): a 2.9 V step slews for about 200 ns and approaches the rail
+slowly, so the last 200 ns of its hold still held the end of its settling.
+The full-range and 2 V steps are held 600 ns, which the row allows, and the
+1 V steps keep 400 ns.
+
+36 The model after the gate snubbers
+====================================
+
+The gate snubbers damp the output stage's loop, so the large falls no longer
+ring, and the model was fitted again on that circuit at the five corners.
+Every variant below was fitted to the same transistor runs, those of
+`signoff sim signoff/davit_rail.toml model --corner C --samples 0 -j 1`.
+The fit of note 32 gave a worst agreement of 11.7 %, with tilt_fall from
+0.48 to 0.55 and a swing from 171 to 266 mV. The transistors still fall
+faster at VDD - 0.2 V than at mid-supply (17.7 against 15.1 V/us at
+tt_3v3_27), and they overshoot by up to 33 mV after the 1 V steps.
+
+The variants are listed below with their worst agreement over the five
+corners. A swing "updated once" is matched to the overshoot in the first
+calibration run only, and a fixed swing is the value that the calibration
+gave at tt_3v3_27.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - tilt_fall
+     - fall_n
+     - swing
+     - Worst agreement
+   * - A
+     - fitted
+     - transistors' slope
+     - calibrated
+     - 11.7 % at ss_3v0_85
+   * - B
+     - 0
+     - rescaled at VDD - 0.2 V
+     - calibrated
+     - 12.7 % at ss_3v0_m40
+   * - B2
+     - 0
+     - transistors' slope
+     - calibrated
+     - 10.6 % at ff_3v6_m40
+   * - B3
+     - 0
+     - rescaled, both_fall held at 0
+     - calibrated
+     - 15.1 % at ss_3v0_m40
+   * - C
+     - fitted
+     - transistors' slope
+     - 50 mV
+     - 21.2 % at ff_3v6_85
+   * - C2
+     - fitted
+     - transistors' slope
+     - updated once
+     - 17.5 % at tt_3v3_27
+   * - D
+     - 0
+     - transistors' slope
+     - 50 mV
+     - 17.2 % at ss_3v0_85
+   * - D2
+     - 0
+     - transistors' slope
+     - updated once
+     - 17.0 % at ff_3v6_85
+   * - E
+     - fitted
+     - transistors' slope
+     - 218 mV at every corner
+     - 11.8 % at ss_3v0_85
+   * - E2
+     - 0
+     - transistors' slope
+     - 227 mV at every corner
+     - 11.1 % at ff_3v6_m40
+
+B2 is kept, so tilt_fall is gone. Without it the falling steps at
+VDD - 0.2 V and at mid-supply see the same blend of slew currents, because
+both pairs conduct through both, and rescaling fall_n on the upper step has
+no fixed point: in B, fall_n rose from 28 to 41 to 57 uA at tt_3v3_27 over
+8, 16 and 24 calibration runs while fall_p and both_fall fell to make up for
+it. fall_n therefore keeps the transistors' slope at VDD - 0.2 V. The
+model's falling slew on that step is then 13 to 18 % short of the
+transistors', which costs ff_3v6_m40 the aim of 10 %. With tilt_fall the
+slews agree, but ss_3v0_85 loses more, at 11.7 %, because the transistors
+rebound by about 1 mV near 120 ns after that edge and the model does not.
+
+The swing calibration is kept. Left at 50 mV or updated once, the
+agreement misses 15 %. One swing for every corner also meets 15 % (E2),
+but it would have to be fitted again whenever the circuit changes, and at
+150 mV ff_3v6_85 already reaches 18.4 %.
+
+The model's offset at mid-supply was the gm-weighted blend of vos_n and
+vos_p, and its finite gain moved the offsets at the rails as well. vos_both
+is now added to both pairs' offsets, weighted by the product of their
+turn-on weights, and the three offsets are solved from one model run so
+that the model gives the transistors' offset at 0.2 V, mid-supply and
+VDD - 0.2 V. vos_both is 13.6 to 30.1 uV over the five corners, and vos_n
+and vos_p move by 5 to 7 uV from the sweep's values at the rails to make
+up for the model's own gain. The offsets at tt_3v3_27 are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Transistors
+     - Model of note 32
+     - Model with vos_both
+   * - 0.2 V
+     - -44.17 uV
+     - -37.98 uV
+     - -44.17 uV
+   * - 1.65 V
+     - -5.05 uV
+     - -22.70 uV
+     - -5.05 uV
+   * - 3.1 V
+     - -2.73 uV
+     - -8.37 uV
+     - -2.73 uV

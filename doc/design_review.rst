@@ -441,3 +441,85 @@ bench at one corner.
      - MPC 0.835 um; the sizing space snaps every ratioed copy to the grid;
        tests over every width and length of build/netlist and over random
        grid points of the space (tests/test_sizing.py)
+
+6 Review of stability in large steps
+====================================
+
+The fourth review found the buffer ringing and locking after large steps
+(R5-1) and the project's first command failing on a fresh clone (R5-2). A
+reviewer of the plan's section on large steps added RD-1 to RD-5. The table
+gives each with its failing case, severity, the figures before and after
+its repair, and the row, test or run that covers it. "CI run" is the run of
+`.ci/run` of the README's results; "by hand" names a `signoff sim` of one
+bench at one corner on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 24 10 28 30
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Before
+     - After
+   * - R5-1
+     - Large steps ring near 200 MHz and can lock into a sustained
+       oscillation; a kick at rest at mid-supply leaves one that never
+       decays. Failing case: the 2 V fall about mid-supply and the kick at
+       mid-supply of bench/slewing.sp.
+     - high
+     - By hand at tt_3v3_27: travel ratio 180, hold 953 mV, kick 1068 mV
+       (the fall from 2.65 V to 0.65 V locks at about 0.7 V peak to peak)
+     - Gate snubbers RSP, CSP, RSN and CSN (4 kOhm rppd and 1 pF MIM from
+       GP to VDD and GN to VSS), design note 33. Rows slewing_travel,
+       slewing_hold and slewing_kick, CI run; the patch
+       tests/faults/gate_snubber_removed.patch brings the ring back
+       (design note 33)
+   * - R5-2
+     - `make` exits 2 on a fresh clone after printing the table, since
+       signoff shortens the run folder's name that the typical recipe read.
+     - medium
+     - exit 2 with every row met
+     - The typical recipe runs into build/typical with `--out` and prints
+       its table from there; `.ci/run` runs `make typical BENCHES=quiescent`
+       before `make test`, so a broken recipe fails CI
+   * - RD-1
+     - A loop gain at INN or at an operating point held at DC cannot see
+       the ring, since the global loop is open in a large step and no
+       current flows in the Miller capacitors at DC.
+     - high
+     - margins at rest only (62.3 deg at INN at worst)
+     - Return ratio of the local loop at the output devices' common drain,
+       frozen in the slew with the Miller currents supplied by sources, and
+       a pulse injected during a fall (design note 33): -3.0 to 0.3 deg in
+       a fall before, 41.1 to 44.5 deg after, at tt_3v3_27
+   * - RD-2
+     - An oscillation that coexists with a stable rest state is started
+       only by some kicks.
+     - high
+     - no row; by hand 1068 mV after the kick at mid-supply (tt_3v3_27)
+     - Row slewing_kick: ten cycles of 3 mA at 200 MHz into OUT at rest at
+       0.2 V, mid-supply and VDD - 0.2 V, each followed by 400 ns
+   * - RD-3
+     - The 1 V steps were judged only by benches at a 1 ns gear step,
+       which damp a 200 MHz ring.
+     - medium
+     - 1 V falls travelled 2.5 to 14.6 times their step at tt_3v3_27 (by
+       hand, bench/slewing.sp at 0.1 ns)
+     - The slewing bench holds the 1 V steps at 0.2 V, mid-supply and
+       VDD - 0.2 V in both directions; with the settling and function
+       benches' step halved their figures move by at most 0.8 % (design
+       note 33)
+   * - RD-4
+     - The travel ratio alone passes a ring of tens of millivolts that dies
+       within a few cycles.
+     - medium
+     - no row on the loop that rings
+     - Project row local_margin on the local loop's least modulus margin
+       at rest and frozen in a fall and a rise (bench/local.sp,
+       davit/local.py, tests/test_local.py)
+   * - RD-5
+     - The slewing bench adds to a two-core CI of 25 min 26 s.
+     - low
+     - 25 min 26 s on two cores
+     - `.ci/run` timed with JOBS=2 and with every core (README section 2)

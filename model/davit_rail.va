@@ -27,13 +27,13 @@ module davit_rail(VDD, VSS, INP, INN, OUT, IBIAS, T5, T4, T3, T2, T1, T0);
     parameter real fall_p     = 14u    from (0:inf);
     parameter real vos_n      = 0;                    // input offset of the NMOS pair
     parameter real vos_p      = 0;
+    parameter real vos_both   = 0;                    // offset added to both pairs where both conduct
     parameter real on_n       = 1.2    from (0:inf);  // higher input above VSS where the NMOS pair has half its gm
     parameter real width_n    = 0.05   from (0:inf);  // logistic width of the NMOS turn-on
     parameter real on_p       = 1.2    from (0:inf);  // lower input below VDD where the PMOS pair has half its gm
     parameter real width_p    = 0.05   from (0:inf);
     parameter real both_rise  = 0      from (-1:inf); // slew gained, OUT rising, when both pairs conduct equally
     parameter real both_fall  = 0      from (-1:inf);
-    parameter real tilt_fall  = 0      from (-10:10);  // growth of the falling slew current with OUT, per supply
     parameter real mirror_n   = 10n    from (0:inf);  // time constant of the lower mirror, NMOS pair's half
     parameter real mirror_p   = 10n    from (0:inf);  // and the PMOS pair's half
     parameter real swing      = 0.05   from (0:inf);  // lag of a mirror half that doubles its speed
@@ -54,8 +54,8 @@ module davit_rail(VDD, VSS, INP, INN, OUT, IBIAS, T5, T4, T3, T2, T1, T0);
     parameter real trim_step  = 70u    from [0:inf);  // input-referred trim step at mid-supply
     parameter real trim_mid   = 32;
 
-    real lag_n, lag_p, supply, common, spread, differential, out_level;
-    real weight_n, weight_p, weight_mid_n, weight_mid_p;
+    real lag_n, lag_p, supply, common, spread, differential;
+    real weight_n, weight_p, weight_mid_n, weight_mid_p, offset_n, offset_p;
     real current_n, current_p, share_n, share_p, rise, fall, gm_mid, code, trim;
     real high, low, state, clamp;
     real drive, source, sink;
@@ -106,21 +106,24 @@ module davit_rail(VDD, VSS, INP, INN, OUT, IBIAS, T5, T4, T3, T2, T1, T0);
         weight_n  = logistic((common + spread - on_n)/width_n);
         weight_p  = logistic((supply - on_p - common + spread)/width_p);
 
+        // Pair offsets
+        offset_n = vos_n + weight_n*weight_p*vos_both;
+        offset_p = vos_p + weight_n*weight_p*vos_both;
+
         // Half of each pair's signal reaches the integrator through the lower mirror.
         // The mirror speeds up as its current leaves its bias, doubling at a lag of the swing.
-        lag_n = V(MN) - limited(differential + vos_n, 2*rise_n/gm_n, 2*fall_n/gm_n);
-        lag_p = V(MP) - limited(differential + vos_p, 2*rise_p/gm_p, 2*fall_p/gm_p);
+        lag_n = V(MN) - limited(differential + offset_n, 2*rise_n/gm_n, 2*fall_n/gm_n);
+        lag_p = V(MP) - limited(differential + offset_p, 2*rise_p/gm_p, 2*fall_p/gm_p);
         I(MN) <+ lag_n*(1 + sqrt(lag_n*lag_n + 1e-8)/swing) + mirror_n*ddt(V(MN));
         I(MP) <+ lag_p*(1 + sqrt(lag_p*lag_p + 1e-8)/swing) + mirror_p*ddt(V(MP));
-        current_n = weight_n*gm_n*(differential + vos_n + V(MN))/2;
-        current_p = weight_p*gm_p*(differential + vos_p + V(MP))/2;
+        current_n = weight_n*gm_n*(differential + offset_n + V(MN))/2;
+        current_p = weight_p*gm_p*(differential + offset_p + V(MP))/2;
 
         // Slew currents of the summing stage, each pair's own blended by its share of gm
         share_n = weight_n*gm_n/(weight_n*gm_n + weight_p*gm_p + 1e-3*(gm_n + gm_p));
         share_p = 1 - share_n;
         rise = (share_n*rise_n + share_p*rise_p)*(1 + 4*share_n*share_p*both_rise);
-        out_level = (V(OUT, VSS) - supply/2)/sqrt(supply*supply + 0.01);
-        fall = (share_n*fall_n + share_p*fall_p)*(1 + 4*share_n*share_p*both_fall)*exp(tilt_fall*out_level);
+        fall = (share_n*fall_n + share_p*fall_p)*(1 + 4*share_n*share_p*both_fall);
 
         // Trim, a current step a code that moves the input by trim_step at mid-supply
         weight_mid_n = logistic((supply/2 - on_n)/width_n);

@@ -176,6 +176,76 @@ def test_worst_error_needs_the_same_steps():
 
 
 # ---------------------------------------------------------------------------
+# Offsets
+# ---------------------------------------------------------------------------
+
+def sweep_columns(error, stop=3.1):
+    common = numpy.arange(0.2, stop + model.SWEEP_STEP / 2, model.SWEEP_STEP)
+    return [common, common, common + error(common)]
+
+
+def test_sweep_offsets_at_the_rails_and_mid_supply():
+    found = model.sweep_offsets(sweep_columns(lambda common: 1e-6 * (common - 1) ** 2), 3.3)
+    assert found[0] == pytest.approx(0.64e-6)
+    assert found[0.5] == pytest.approx(0.4225e-6, rel=1e-3)
+    assert found[1] == pytest.approx(4.41e-6)
+
+
+def test_a_sweep_short_of_the_upper_rail_fails():
+    with pytest.raises(ModelError, match="does not span"):
+        model.sweep_offsets(sweep_columns(numpy.zeros_like, stop=2.5), 3.3)
+
+
+# An affine model of the offset: the pairs' blend, vos_both where both conduct, and a gain term
+BLEND = {0: (0.01, 0.99, 0.01), 0.5: (0.55, 0.45, 0.98), 1: (0.99, 0.01, 0.01)}
+REST = {0: 3e-6, 0.5: 0.0, 1: -3e-6}
+
+
+def affine_offset(values):
+    return {level: sum(weight * values[name] for weight, name in zip(BLEND[level], model.OFFSETS)) + REST[level]
+            for level in model.LEVELS}
+
+
+def test_offsets_solved_to_the_transistors():
+    present = {"vos_n": -3e-6, "vos_p": -45e-6, "vos_both": 0.0}
+    probed = {name: affine_offset({**present, name: present[name] + model.OFFSET_PROBE}) for name in model.OFFSETS}
+    target = {0: -44e-6, 0.5: -5e-6, 1: -2.7e-6}
+    solved = model.solve_offsets(present, affine_offset(present), probed, target)
+    assert affine_offset(solved) == {level: pytest.approx(value, abs=1e-12) for level, value in target.items()}
+
+
+def test_offsets_fail_where_the_pairs_never_both_conduct():
+    present = {"vos_n": 0.0, "vos_p": 0.0, "vos_both": 0.0}
+    found = {level: 0.0 for level in model.LEVELS}
+    probed = {name: {level: model.OFFSET_PROBE * (name != "vos_both") * 0.5 for level in model.LEVELS}
+              for name in model.OFFSETS}
+    with pytest.raises(ModelError, match="cannot separate"):
+        model.solve_offsets(present, found, probed, {level: 1e-6 for level in model.LEVELS})
+
+
+def test_offsets_fail_on_a_missing_transistor_figure():
+    present = {"vos_n": 0.0, "vos_p": 0.0, "vos_both": 0.0}
+    probed = {name: affine_offset({**present, name: model.OFFSET_PROBE}) for name in model.OFFSETS}
+    with pytest.raises(ModelError, match="not finite"):
+        model.solve_offsets(present, affine_offset(present), probed, {0: -44e-6, 0.5: math.nan, 1: -2.7e-6})
+
+
+def test_an_offset_run_without_its_figures_fails(tmp_path):
+    circuit = model.Circuit(tmp_path / "header.spice", [], tmp_path, 3.3, 27,
+                            run=lambda *arguments, **options: {"offset_model_0": -4e-5})
+    with pytest.raises(ModelError, match="printed no offset_model_0p5, offset_model_1"):
+        model.model_offsets(circuit, {"model": {}}, "model_offsets")
+
+
+def test_report_gives_both_offsets_at_each_level():
+    settled = {(level, direction): 100e-9 for level in model.LEVELS for direction in ("rise", "fall")}
+    offsets = {"model": {0: -44e-6, 0.5: -5e-6, 1: -3e-6}, "transistor": {0: -44e-6, 0.5: -5.1e-6, 1: -3e-6}}
+    lines = model.report({"vos_both": 18e-6}, settled, settled, offsets)
+    assert "model_offset_0p5_uv = -5" in lines and "transistor_offset_0p5_uv = -5.1" in lines
+    assert "vos_both_uv = 18" in lines
+
+
+# ---------------------------------------------------------------------------
 # Simulation output
 # ---------------------------------------------------------------------------
 
@@ -262,23 +332,39 @@ def test_model_slews_at_each_pairs_currents(osdi, tmp_path, level, rise, fall):
     assert model.slews(time, value) == {"rise": pytest.approx(rise, rel=0.05), "fall": pytest.approx(fall, rel=0.05)}
 
 
-# The falling current grows as exp(tilt_fall (OUT - VDD/2)/VDD), so the 20-80 % slope of a fall
-# from 3.0 V to 2.0 V is 0.6 V over the integral of C/I across 2.8 V to 2.2 V; a falling step near
-# the lower rail is slowed alike. The supply's sqrt(VDD^2 + 0.01) moves the slope by under 0.1 %.
-@pytest.mark.parametrize("level, tilt", [(3.0, 1.0), (0.3, 1.0), (3.0, -1.0)])
-def test_falling_slew_grows_with_the_output_level(osdi, tmp_path, level, tilt):
-    low, high = (2.0, 3.0) if level > 2 else (0.3, 1.3)
-    lines = ["VDD vdd 0 3.3", "IBIAS vdd ibias 10u",
-             f"VIN inp 0 pwl(0 {low} 1u {low} 1.001u {high} 2u {high} 2.001u {low} 3u {low})",
-             "N1 vdd 0 inp out out ibias vdd 0 0 0 0 0 davit_rail_model", "CLOAD out 0 5p",
-             ".control", "tran 0.5n 3u", "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {tmp_path}/step.txt v(out)", "let points = length(v(out))", "print points", ".endc"]
-    fall = 10e-6 if level > 2 else 9e-6
-    simulate(osdi, tmp_path, lines, gm_n=600e-6, gm_p=500e-6, on_n=1.8, on_p=1.8, tilt_fall=tilt)
-    time, value = model.read_columns(tmp_path / "step.txt", ["time", "v(out)"])
-    volts = numpy.linspace(low + 0.2, low + 0.8, 2001)
-    seconds = numpy.trapezoid(1e-12 / (fall * numpy.exp(tilt * (volts - 1.65) / 3.3)), volts)
-    assert model.slews(time, value)["fall"] == pytest.approx(0.6 / seconds, rel=0.05)
+def offsets(osdi, folder, **changes):
+    lines = [*unity_gain(1.65), ".control"]
+    for index, level in enumerate((0.3, 1.65, 3.0)):
+        lines += [f"alter vin dc={level}", "op", f"let offset_{index} = (v(out) - v(inp))*1e6",
+                  f"print offset_{index}"]
+    values = simulate(osdi, folder, [*lines, ".endc"], **changes)
+    return [values[f"offset_{index}"] for index in range(3)]
+
+
+# With a gain of 1e9 the offset is the pairs' own, blended by gm at mid-supply:
+# (60 (-3) + 50 (-45))/110 = -22.09 uV, and vos_both adds to it there alone.
+def test_vos_both_moves_mid_supply_and_not_the_rails(osdi, tmp_path):
+    pairs = {"vos_n": -3e-6, "vos_p": -45e-6, "gain": 1e9}
+    without = offsets(osdi, tmp_path, **pairs)
+    raised = offsets(osdi, tmp_path, **pairs, vos_both=20e-6)
+    assert without == [pytest.approx(-45, abs=0.05), pytest.approx(-22.09, abs=0.05), pytest.approx(-3, abs=0.05)]
+    assert raised == [pytest.approx(without[0], abs=0.01), pytest.approx(-2.09, abs=0.05),
+                      pytest.approx(without[2], abs=0.01)]
+
+
+# The finite gain moves the offsets at the rails, so only a gain of 1e9 has a known vos_both:
+# -5.05 - (60 (-2.73) + 50 (-44.17))/110 = 16.52 uV.
+@pytest.mark.parametrize("gain, vos_both", [(1e9, 16.52e-6), (1e5, None)])
+def test_offset_fit_round_trip(osdi, tmp_path, monkeypatch, gain, vos_both):
+    monkeypatch.setattr(model, "OSDI", osdi)
+    circuit = model.Circuit(tmp_path / "header.spice", [], tmp_path, 3.3, 27)
+    target = {0: -44.17e-6, 0.5: -5.05e-6, 1: -2.73e-6}
+    start = {**PARAMETERS, "gain": gain, "vos_n": target[1], "vos_p": target[0], "vos_both": 0.0}
+    fitted = model.fit_offsets(circuit, start, target)
+    found = model.model_offsets(circuit, {"model": fitted}, "check")["model"]
+    assert found == {level: pytest.approx(value, abs=0.02e-6) for level, value in target.items()}
+    if vos_both is not None:
+        assert fitted["vos_both"] == pytest.approx(vos_both, abs=0.05e-6)
 
 
 def test_trim_raises_out_with_the_code(osdi, tmp_path):
@@ -311,7 +397,8 @@ def test_model_uses_no_operator_that_openvaf_gets_wrong():
     assert not re.search(r"\b(cross|timer|transition|idtmod|absdelay|above|last_crossing)\s*\(", text)
 
 
-def test_a_parameter_the_compiled_model_lacks_fails(osdi, tmp_path):
+@pytest.mark.parametrize("name", ["mirror_swing", "tilt_fall"])
+def test_a_parameter_the_compiled_model_lacks_fails(osdi, tmp_path, name):
     lines = [*unity_gain(1.65), ".control", "op", "let offset = v(out) - v(inp)", "print offset", ".endc"]
     with pytest.raises(SimulationError, match="unrecognized parameter"):
-        simulate(osdi, tmp_path, lines, mirror_swing=0.1)
+        simulate(osdi, tmp_path, lines, **{name: 0.1})

@@ -19,7 +19,10 @@ Complementary NMOS and PMOS input pairs, balanced in transconductance,
 feed a folded-cascode summing stage whose upper sources and lower mirror are
 degenerated with rppd. The summing stage drives a Monticelli floating
 class-AB control and the output transistors, compensated by two Miller
-capacitors from OUT to the sources of the output branch's cascodes. The bias
+capacitors from OUT to the sources of the output branch's cascodes. A
+series RC from each output gate to its rail (4 kOhm rppd and 1 pF MIM)
+damps the output stage's own loop through those capacitors, which would
+otherwise ring near 200 MHz after a large step (design note 33). The bias
 generator is fed from a 10 uA bench current. It makes wide-swing cascode
 levels that copy the stacks' degeneration drop, separate gate lines for the
 two tail sources, and decouples every line with cap_cmim. The two cascode
@@ -267,6 +270,7 @@ non-zero and print the message below.
 | fault_trim_code_order       | trim search decision inverted                      | trim: "so the search did not end next to zero"     |
 | fault_trim_doubled_lsb      | two unit sinks in the trim DAC's LSB group         | trim: "bit 0 weighs"                               |
 | fault_trim_lost_measurement | one trim deck prints no offset                     | trim: "printed no offset_48"                       |
+| fault_gate_snubber_removed  | the gate snubbers RSP, CSP, RSN and CSN left out   | row local_margin                                   |
 | fault_input_drain_strap     | drain strap of one NMOS input unit on FT2          | lvs of davit_input (davit_core)                    |
 
 The layout fault, fault_input_drain_strap in signoff/davit_core.toml, puts
@@ -276,7 +280,12 @@ which both the netlists and the layout scripts read, so their builds redraw
 and extract the leaves (`make netlist extract`). The Miller fault is
 entered twice: once against the transistors' settling row and once against
 the model's own settling row, because the model takes its bandwidth and
-slew from the faulty circuit.
+slew from the faulty circuit. The snubber fault is caught in CI by the
+local-loop row, whose bench takes under a minute for the five corners; run
+by hand through the slewing bench at tt_3v3_27 (`signoff sim
+signoff/davit_rail.toml slewing --corner tt_3v3_27` on a clone with the
+patch applied and rebuilt), it misses all three slewing rows: a travel
+ratio of 180, a hold of 953 mV and a kick of 1068 mV.
 
 ## 6 Crossings
 
@@ -400,10 +409,10 @@ after a slew follows the transistors'. The sum drives a Miller integrator
 of 1 pF through a tanh limit whose two sides are the slew currents of the
 summing stage. With one pair conducting they are that pair's own (rise_n,
 fall_n, rise_p, fall_p), with both they are blended by the pairs' shares of
-gm and raised by both_rise and both_fall. The falling current also grows
-with the output level, as exp(tilt_fall (OUT - VDD/2)/VDD), since the
-transistors fall faster near the upper rail than at mid-supply with both
-pairs conducting (design note 32). The integrator has the DC gain
+gm and raised by both_rise and both_fall. Where both pairs conduct, vos_both
+is added to the offset of each, weighted by the product of the two turn-on
+weights, so that it sets the offset at mid-supply and hardly moves the
+offsets at the rails (design note 36). The integrator has the DC gain
 measured at mid-supply, sees the shares share_vdd and share_vss of the
 supply ripple, and is held between the rails by a softplus clamp. The output
 stage drives OUT through rout, whose pole with the 5 pF load is the second
@@ -422,51 +431,58 @@ sources of the parameters are listed below.
 | mirror_n, mirror_p             | the same fits, the doublet's pole (its zero lies at twice the pole)              |
 | rout                           | loop at mid-supply, the fitted second pole against 5 pF                          |
 | on_n, width_n, on_p, width_p   | gm sweep over the common mode, each pair's device gm, logistic fit               |
-| vos_n, vos_p                   | the same sweep, V(OUT) - V(INP) at VDD - 0.2 V and 0.2 V                         |
+| vos_n, vos_p, vos_both         | the same sweep, V(OUT) - V(INP) at VDD - 0.2 V, 0.2 V and mid-supply, solved so that the model gives all three |
 | iq_out                         | the same sweep, output PMOS current at mid-supply                                |
 | gain                           | openloop at mid-supply                                                           |
 | share_vdd, share_vss           | psrr at mid-supply, with the fitted bandwidth                                    |
 | iq                             | quiescent, less IBIAS                                                            |
 | trim_step                      | offset at codes 0 and 63, unity gain at mid-supply                               |
 | slew currents, both_rise/fall  | 20-80 % slew of the 1 V steps at each level and direction, model rescaled to match |
-| tilt_fall                      | 20-80 % slew of the falling step at VDD - 0.2 V, in place of fall_n, which stays the transistors' slope there |
+| fall_n                         | 20-80 % slew of the falling step at VDD - 0.2 V, not rescaled (design note 36)   |
 | swing                          | sum of the overshoots after the 1 V steps, model rescaled to match               |
 
 The loop gain is fitted from 100 kHz to four times its unity-gain frequency
 as ft/s (1/2 + 1/2 (1 + s/p_m)^-1) (1 + s/p_2)^-1. A fit that departs from
-the loop gain by more than 10 % rms stops the bench. The slew currents and
-the swing are rescaled together over eight model runs. The transistor runs
-use the settling bench's stimulus: 1 V steps up at 1 us and down at 2 us,
-centred at 0.7 + level (VDD - 1.4) for levels 0, 0.5 and 1, with 1 ns
-edges through 1 kOhm onto 5 pF and trim at mid-code. The settling time is
-the last exit from 1 mV about the value 10 ns before the next edge, and the
-bench stops when that value is not settled to 0.25 mV over the 100 ns
-before it. It prints settling_error_pct, the largest relative difference of
-the six settling times, model_settling_ns, the model's longest, each
-parameter and each settling time. Any failed simulation, missing column or
-failed fit exits non-zero, and a .model parameter that the compiled model
-does not know fails the run.
+the loop gain by more than 10 % rms stops the bench. The model's offset is
+affine in vos_n, vos_p and vos_both, so they are solved from one model run
+in which each is also raised by 10 uV on an instance of its own. The slew
+currents and the swing are then rescaled together over eight model runs. The
+transistor runs use the settling bench's stimulus: 1 V steps up at 1 us and
+down at 2 us, centred at 0.7 + level (VDD - 1.4) for levels 0, 0.5 and 1,
+with 1 ns edges through 1 kOhm onto 5 pF and trim at mid-code. The settling
+time is the last exit from 1 mV about the value 10 ns before the next edge,
+and the bench stops when that value is not settled to 0.25 mV over the
+100 ns before it. It prints settling_error_pct, the largest relative
+difference of the six settling times, model_settling_ns, the model's
+longest, each parameter, each settling time, and the model's and the
+transistors' offset at each level (model_offset_0p5_uv and
+transistor_offset_0p5_uv at mid-supply). Any failed simulation, missing
+column or failed fit exits non-zero, and a .model parameter that the
+compiled model does not know fails the run.
 
-The agreement at each corner, from the model bench's logs of the CI run of
-section 2, is given below. Times are the longest of the six steps, and the
-loop fit's departure is the worst of the three levels.
+The agreement at each corner, from
+`signoff sim signoff/davit_rail.toml model --corner C --samples 0 -j 1` on
+the circuit with the gate snubbers, is given below. Times are the longest
+of the six steps, and the loop fit's departure is the worst of the three
+levels.
 
-| Corner     | Model settling | Transistor settling | Worst difference | Loop fit departure | swing   | tilt_fall |
-|------------|----------------|---------------------|------------------|--------------------|---------|-----------|
-| tt_3v3_27  | 144.8 ns       | 142.0 ns            | 13.3 %           | 1.0 %              | 230 mV  | 0.80      |
-| ss_3v0_m40 | 163.5 ns       | 155.9 ns            | 9.5 %            | 1.0 %              | 413 mV  | 0.64      |
-| ss_3v0_85  | 166.9 ns       | 159.2 ns            | 9.5 %            | 1.0 %              | 1269 mV | 0.63      |
-| ff_3v6_m40 | 121.9 ns       | 119.7 ns            | 7.5 %            | 2.0 %              | 165 mV  | 0.57      |
-| ff_3v6_85  | 128.1 ns       | 128.6 ns            | 14.9 %           | 1.3 %              | 229 mV  | 0.57      |
+| Corner     | Model settling | Transistor settling | Worst difference | Loop fit departure | swing  | vos_both |
+|------------|----------------|---------------------|------------------|--------------------|--------|----------|
+| tt_3v3_27  | 140.8 ns       | 140.9 ns            | 6.2 %            | 0.5 %              | 227 mV | 17.8 uV  |
+| ss_3v0_m40 | 158.9 ns       | 155.9 ns            | 10.2 %           | 0.6 %              | 221 mV | 18.2 uV  |
+| ss_3v0_85  | 160.1 ns       | 161.6 ns            | 4.6 %            | 0.4 %              | 274 mV | 13.6 uV  |
+| ff_3v6_m40 | 118.0 ns       | 118.2 ns            | 10.6 %           | 0.6 %              | 180 mV | 30.1 uV  |
+| ff_3v6_85  | 124.1 ns       | 126.8 ns            | 9.0 %            | 0.9 %              | 256 mV | 29.0 uV  |
 
-Every corner meets the specification's 15 %, ff_3v6_85 by 0.1 %. The aim
-of 10 % is missed at tt_3v3_27 and ff_3v6_85, where the falling step at
-VDD - 0.2 V decides: the model follows the transistors' trajectory to
-within a few millivolts down to the band, but not their 1 to 2 mV rebound
-near 90 ns (design note 32). At ss_3v0_85 the overshoot match still drives
-the swing to 1.27 V. With the Miller fault planted, the model settles in
-489 to 706 ns over the five corners, against 488 to 752 ns on its
-transistors.
+Every corner meets the specification's 15 %. The aim of 10 % is missed by
+0.2 % at ss_3v0_m40, where the transistors undershoot by 1.1 mV about
+110 ns after the rising edge at mid-supply and the model stays within the
+band, and by 0.6 % at ff_3v6_m40, where the model's falling slew at
+VDD - 0.2 V is 16 % short of the transistors' (design note 36). The
+model's offset equals the transistors' to within 0.01 uV at 0.2 V,
+mid-supply and VDD - 0.2 V at every corner. With the Miller fault planted,
+the model settles in 485 to 725 ns over the five corners, against 487 to
+755 ns on its transistors.
 
 ## 9 Repository
 
