@@ -12,13 +12,13 @@
 * and 2 V steps slew for up to 200 ns at the slow corners, so they are held
 * 600 ns, which leaves their last 200 ns as far from the edge as a 1 V
 * step's. The moves between groups of steps are 100 ns ramps, slower than
-* the buffer's slew, followed by 200 ns at rest, so that they are not steps
+* the buffer's slew, followed by 100 ns at rest, so that they are not steps
 * themselves and every step and kick starts from a settled output.
-.param edge=1n hold=400n long=600n ramp=100n rest=200n burst=50n
+.param edge=1n hold=400n long=600n ramp=100n rest=100n burst=50n
 .param period={edge+hold} wide={edge+long} move={ramp+rest}
 
 * Full range and 1 V at 0.2 V
-.param t1=400n t2={t1+wide} t3={t2+wide} t4={t3+period}
+.param t1=200n t2={t1+wide} t3={t2+wide} t4={t3+period}
 
 * 2 V and 1 V about mid-supply, 1 V at VDD - 0.2 V
 .param r1={t4+period}  t5={r1+move}  t6={t5+wide}

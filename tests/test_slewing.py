@@ -69,18 +69,20 @@ def test_exponential_steps_travel_once(tmp_path):
         assert event.ratio == pytest.approx(1.0, abs=2e-3), event.name
         size = abs(event.after - event.before)
         assert event.hold_pp == pytest.approx(size * exponential_hold(tau, hold_end(event)), rel=0.02), event.name
-    # OUT is a source in the stand-in, so a kick cannot move it.
+    # OUT is a source in the stand-in, so a kick cannot move it; what is left
+    # is the tail of the ramp before it, a few nanovolts.
     for event in found:
         if event.kind == "kick":
-            assert event.hold_pp == pytest.approx(0.0, abs=1e-9)
+            assert event.hold_pp == pytest.approx(0.0, abs=1e-7)
 
 
-# A damping of 0.5 leaves each step's ring below 1 uV by the next step, so
-# the travel is that of a step from rest; at 0.25 the ramps' rings are still
-# a few millivolts when the next step begins, hence the wider tolerance.
+# At 20 MHz a damping of 0.5 leaves each ramp's ring below 0.2 % by the next
+# step, so the travel is that of a step from rest; at 0.25 the ramps' rings
+# are still a few millivolts when the next step begins, hence the wider
+# tolerance.
 @pytest.mark.parametrize("damping, tolerance", [(0.5, 2e-3), (0.25, 1e-2)])
 def test_ringing_steps_travel_their_known_excess(tmp_path, damping, tolerance):
-    frequency = 10e6
+    frequency = 20e6
     found = slewing_bench(tmp_path, "ringing", ring_freq=frequency, ring_damping=damping)
     steps = [event for event in found if event.kind == "step"]
     assert {event.after > event.before for event in steps} == {True, False}
