@@ -247,7 +247,7 @@ def test_settling_second_order(tmp_path, damping):
     assert figures["down_ns"] == pytest.approx(settling, abs=1.0)
     assert figures["settling_ns"] == pytest.approx(settling, abs=1.0)
 
-    # The bench's time step reads the peak up to about 0.1 point high.
+    # The 1 ns time step of the bench reads the peak about 0.1 point high.
     assert figures["overshoot_pct"] == pytest.approx(overshoot, abs=0.2)
 
 
@@ -596,9 +596,9 @@ def test_settling_without_summing_nodes_raises(tmp_path):
 
 def test_measure_outside_run_raises(tmp_path):
     deck = benches.deck("settling", standin("slew"), CORNER)
-    assert "tran 0.5n 5u" in deck
+    assert "tran 1n 5u" in deck
     with pytest.raises(SimulationError, match="final_small"):
-        ngspice.run(deck.replace("tran 0.5n 5u", "tran 0.5n 4.5u"), tmp_path, "settling")
+        ngspice.run(deck.replace("tran 1n 5u", "tran 1n 4.5u"), tmp_path, "settling")
 
 
 def test_missing_standin_raises(tmp_path):

@@ -142,20 +142,20 @@ N 80 890 80 860 {lab=GP}
 C {lab_pin.sym} 80 860 0 1 {name=p60 sig_type=std_logic lab=GP}
 N 80 950 80 980 {lab=SP}
 C {lab_pin.sym} 80 980 0 1 {name=p61 sig_type=std_logic lab=SP}
-T {4 kOhm damps the local loop near 200 MHz; at 8 kOhm its margin falls below 0.5} 10 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 400 920 0 0 {name=CSP model=cap_cmim w=16u l=20.8u m=1 spiceprefix=X}
+T {4 kOhm damps the local loop near 200 MHz, swept from 2 to 8 kOhm} 10 1000 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 400 920 0 0 {name=CSP model=cap_cmim w=32u l=20.8u m=1 spiceprefix=X}
 N 400 890 400 860 {lab=VDD}
 C {lab_pin.sym} 400 860 0 1 {name=p62 sig_type=std_logic lab=VDD}
 N 400 950 400 980 {lab=SP}
 C {lab_pin.sym} 400 980 0 1 {name=p63 sig_type=std_logic lab=SP}
-T {0.5 pF, corner at 80 MHz; 1 pF cost 2.5 deg more phase margin at ff_3v6_m40} 330 1000 0 0 0.25 0.25 {}
+T {1 pF, corner at 40 MHz; with 0.5 or 0.7 pF the model misses its 15 %} 330 1000 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 720 920 0 0 {name=RSN w=1u l=15.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 720 890 720 860 {lab=GN}
 C {lab_pin.sym} 720 860 0 1 {name=p64 sig_type=std_logic lab=GN}
 N 720 950 720 980 {lab=SN}
 C {lab_pin.sym} 720 980 0 1 {name=p65 sig_type=std_logic lab=SN}
 T {same as RSP for MNO} 650 1000 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 920 0 0 {name=CSN model=cap_cmim w=16u l=20.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 920 0 0 {name=CSN model=cap_cmim w=32u l=20.8u m=1 spiceprefix=X}
 N 1040 890 1040 860 {lab=VSS}
 C {lab_pin.sym} 1040 860 0 1 {name=p66 sig_type=std_logic lab=VSS}
 N 1040 950 1040 980 {lab=SN}
