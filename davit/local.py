@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .raw import RawError
+from .raw import RawError, print_report
 
 STATES = ("rest", "fall", "rise")
 GATES = ("gp", "gn")
@@ -189,15 +189,12 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
         parser.error("no folder and no SIGNOFF_DIR")
-    try:
+    def produce():
         if not folder.is_dir():
             raise LocalError(f"{folder} is not a folder")
-        lines = report(measure(folder))
-    except RawError as error:
-        print(f"local: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+        return report(measure(folder))
+
+    return print_report("local", produce)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # raw.py    ngspice raw files of real vectors
 # ---------------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -61,3 +62,14 @@ def read_raw(path):
         if position != len(words):
             raise RawError(f"{path}: {len(words) - position} values left over")
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def print_report(prefix, produce):
+    """Print the lines that produce() returns and give 0, or print its RawError and give 1."""
+    try:
+        lines = produce()
+    except RawError as error:
+        print(f"{prefix}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .raw import RawError, read_raw
+from .raw import RawError, print_report, read_raw
 
 TIME, OUT, SOURCE, KICK = "time", "v(out)", "v(src)", "i(vkick)"
 
@@ -171,13 +171,7 @@ def main(argv=None):
         path = Path(os.environ["SIGNOFF_DIR"]) / "slewing.raw"
     else:
         parser.error("no raw file and no SIGNOFF_DIR")
-    try:
-        lines = report(measure(read_raw(path), arguments.steps, arguments.kicks))
-    except RawError as error:
-        print(f"slewing: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return print_report("slewing", lambda: report(measure(read_raw(path), arguments.steps, arguments.kicks)))
 
 
 if __name__ == "__main__":

@@ -644,13 +644,13 @@ capacitor's current (91 to 105 uA) supplied by a source. At tt_3v3_27:
      - With the gate snubbers (drawn, extracted)
    * - At rest, OUT at 0.65 V and 2.65 V
      - 13.7 and 11.1 deg at 256 and 260 MHz
-     - 52.0 and 47.4 deg at 191 and 200 MHz
+     - 56.8 and 51.8 deg at 196 and 205 MHz
    * - 2 V fall, OUT at 1.99, 1.66 and 1.01 V
      - 0.3, -1.6 and -3.0 deg at 247 to 270 MHz
-     - 38.6, 37.2 and 36.3 deg at 184 to 205 MHz
+     - 44.5, 42.3 and 41.1 deg at 189 to 211 MHz
    * - 2 V rise, OUT at 1.23, 1.69 and 2.14 V
      - 10.8, 10.7 and 10.4 deg at 245 to 250 MHz
-     - 49.8, 49.3 and 48.6 deg at 180 to 187 MHz
+     - 55.2, 54.6 and 53.6 deg at 185 to 192 MHz
 
 The local loop had little margin even at rest, and lost the rest in a fall,
 where MC2 and MD2 drop from 75 to 105 uA at rest to 19 to 33 uA, since the
@@ -660,7 +660,7 @@ load on OUT and the gate capacitance at GP and GN, and the only damping is
 the cascodes' 1/gm in series with RZ1 and RZ2. In transient, a pulse of
 100 uA for 0.9 ns into OUT 40 ns into the same fall grew from 48 mV to
 1.34 V peak to peak in the difference against the run without it over the
-next 110 ns on the landed circuit, and decayed from 15.1 mV to 0.06 mV
+next 110 ns on the landed circuit, and decayed from 13.9 mV to 0.07 mV
 within 10 ns on the mended one (by hand, at a 0.05 ns step).
 
 More cascode current was tried first, by hand at tt_3v3_27 with ideal
@@ -669,19 +669,26 @@ and the kick at mid-supply locked as well, since the extra current also
 raises the output devices' current and their gm. A plain 1 pF from GP and
 GN to the rails gave a travel of 1.34, and RZ1 and RZ2 shorted gave 1.44.
 The repair is a series RC from GP to VDD and from GN to VSS (RSP, CSP, RSN,
-CSN: 4 kOhm rppd and 0.5 pF MIM each), whose conductance above 80 MHz damps
+CSN: 4 kOhm rppd and 1 pF MIM each), whose conductance above 40 MHz damps
 the loop at its crossing. Values from 2 to 8 kOhm and 0.5 to 1 pF all
 brought the 2 V fall below a travel of 1.08 at ss_3v0_85 and ff_3v6_m40
 (by hand, ideal elements on the landed extraction). The capacitor also
 slows the output stage inside the main loop, so it costs phase margin,
 most at ff_3v6_m40, mid-supply: by hand on the drawn core's extraction with
 the elements' values edited, 62.1 deg without the snubbers, 56.6 deg with
-1 pF (the first drawing, 56.6 deg in its CI run as well), 59.1 deg with
-0.5 pF and 60.0 deg with 0.35 pF at 4 kOhm, and 59.4 deg with 8 kOhm and
-0.5 pF. The least |1 + T| of the local loop (row local_margin) at
-ff_3v6_m40 and ss_3v0_85 was 0.687 and 0.707 with 1 pF, 0.665 and 0.687
-with 0.5 pF, 0.637 and 0.662 with 0.35 pF, and 0.480 and 0.489 with
-8 kOhm and 0.5 pF. 4 kOhm and 0.5 pF is drawn.
+1 pF, 59.1 deg with 0.5 pF and 60.0 deg with 0.35 pF at 4 kOhm, and
+59.4 deg with 8 kOhm and 0.5 pF. The least |1 + T| of the local loop (row
+local_margin) at ff_3v6_m40 and ss_3v0_85 was 0.687 and 0.707 with 1 pF,
+0.665 and 0.687 with 0.5 pF, 0.637 and 0.662 with 0.35 pF, and 0.480 and
+0.489 with 8 kOhm and 0.5 pF. The 0.5 pF capacitors were drawn and run
+through CI: every row was met but model_agreement, at 18.0 % at ff_3v6_85
+and 15.3 % at ss_3v0_85, where the transistors' rises at 0.2 V and
+mid-supply settle in 91 ns against the model's 107 ns (the model bench's
+transistor runs at a 0.5 ns step gave 17.8 % and 15.2 %). Drawn at 0.7 pF,
+the phase margin was 58.0 deg and the model bench gave 16.2 % and 15.4 %
+at the same corners (by hand). The capacitors stay at 1 pF, where the
+model's agreement is 10.6 % at its worst and the phase margin 56.6 deg,
+1.6 deg above the limit, at ff_3v6_m40.
 
 Cost, from the signoff runs of the README's results against those of the
 previous results: the worst phase margin is 62.4 deg (62.3 before), the
@@ -700,16 +707,16 @@ the three slewing rows are missed: see the README's fault table.
 
 With the settling and function benches' step halved from 1 ns to 0.5 ns at
 tt_3v3_27 (by hand, each run folder of a signoff sim with its tran step
-edited), the function error moved by 0.004 % (0.05901 mV) and five of the
-six settling times by at most 0.2 %, but the fall at mid-supply moved from
-109.9 ns to 98.3 ns: its overshoot peaks at 0.999 mV at a 1 ns step and
-0.966 mV at 0.5 ns, against the 1 mV band, so the last exit from the band
-moved by a ring period. At 0.25 ns it settles in 98.3 ns as at 0.5 ns. The
-settling bench now runs at 0.5 ns, where its figures stop moving; the row's
-figure, set by the rise at VDD - 0.2 V (141.3 ns at tt_3v3_27), moved by
-0.01 %. The small step's overshoot, which no row holds, read 0.1 to 0.15
-points high at 1 ns. The model bench's own transistor runs keep their 1 ns
-step; halving it was not run.
+edited), the six settling times moved by at most 0.8 % (the rise at
+mid-supply, 110.3 ns to 109.4 ns), the row's figure (140.9 ns, the rise at
+VDD - 0.2 V) by 0.01 %, and the function error by 0.01 % (0.05892 mV); a
+quarter of the step moved the fall at 0.2 V by 0.03 % more. The small
+step's overshoot, which no row holds, read 0.15 to 0.2 points high at 1 ns. The
+check was run at tt_3v3_27 only. A settling time whose overshoot peaks
+within a few per cent of the 1 mV band can move by a ring period with the
+step: on the 0.5 pF circuit the fall at mid-supply moved from 109.9 ns to
+98.3 ns (0.999 mV against 0.966 mV at its peak), and 0.25 ns agreed with
+0.5 ns. The model bench's own transistor runs keep their 1 ns step.
 
 34 The snubbers' first drawing
 ==============================
@@ -718,11 +725,10 @@ The first drawing stacked two square 1 pF capacitors (25.8 um sides) under
 C2. The upper one's frame reached within 0.3 um of C2's, so their Metal5
 bottom plates merged, which joined SP to C2's plate (lvs) and broke MIM.b
 and TM1.b (drc); its VDD tap lay above its top plate, and the rppd bodies
-had no EXTBlock, so the kit's LVS saw no resistor. The capacitors were
-redrawn 32 um by 20.8 um, of the same area, and are now 16 um by 20.8 um at
-0.5 pF (note 33); the taps lie inside each plate with a Metal3 spur from the
-rail, and the top cell carries the rppd bodies as an EXTBlock mask hint, as
-in davit_summing.
+had no EXTBlock, so the kit's LVS saw no resistor. The capacitors are now
+32 um by 20.8 um, of the same area, the taps lie inside each plate with a
+Metal3 spur from the rail, and the top cell carries the rppd bodies as an
+EXTBlock mask hint, as in davit_summing.
 
 35 Holds too short for the full-range steps
 ===========================================

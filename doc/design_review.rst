@@ -470,8 +470,8 @@ bench at one corner on the extracted core.
      - high
      - By hand at tt_3v3_27: travel ratio 180, hold 953 mV, kick 1068 mV
        (the fall from 2.65 V to 0.65 V locks at about 0.7 V peak to peak)
-     - Gate snubbers RSP, CSP, RSN and CSN (4 kOhm rppd and 0.5 pF MIM
-       from GP to VDD and GN to VSS), design note 33. Rows slewing_travel,
+     - Gate snubbers RSP, CSP, RSN and CSN (4 kOhm rppd and 1 pF MIM from
+       GP to VDD and GN to VSS), design note 33. Rows slewing_travel,
        slewing_hold and slewing_kick, CI run; the patch
        tests/faults/gate_snubber_removed.patch brings the ring back
        (design note 33)
@@ -492,7 +492,7 @@ bench at one corner on the extracted core.
      - Return ratio of the local loop at the output devices' common drain,
        frozen in the slew with the Miller currents supplied by sources, and
        a pulse injected during a fall (design note 33): -3.0 to 0.3 deg in
-       a fall before, 36.3 to 38.6 deg after, at tt_3v3_27
+       a fall before, 41.1 to 44.5 deg after, at tt_3v3_27
    * - RD-2
      - An oscillation that coexists with a stable rest state is started
        only by some kicks.
@@ -508,9 +508,8 @@ bench at one corner on the extracted core.
        hand, bench/slewing.sp at 0.1 ns)
      - The slewing bench holds the 1 V steps at 0.2 V, mid-supply and
        VDD - 0.2 V in both directions; with the settling and function
-       benches' step halved the function error moves by 0.004 % and one
-       settling time by 11 %, a band-grazing overshoot, so the settling
-       bench now runs at 0.5 ns (design note 33)
+       benches' step halved their figures move by at most 0.8 % at
+       tt_3v3_27 (design note 33)
    * - RD-4
      - The travel ratio alone passes a ring of tens of millivolts that dies
        within a few cycles.

@@ -385,6 +385,15 @@ proc place_resistor {name left top {model rsil}} {
     return [list [label_at $name/R1] [label_at $name/R2] [bounds $name]]
 }
 
+# Metal2 up to Metal5 at one point, with Metal3 and Metal4 pads
+proc riser {x y} {
+    paint_box m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    paint_box m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    cut 2 $x $y
+    cut 3 $x $y
+    cut 4 $x $y
+}
+
 # Upper end to the capacitor's bottom plate, lower end to its port
 proc connect_resistor {resistor port plate} {
     lassign $resistor upper lower frame
@@ -392,11 +401,7 @@ proc connect_resistor {resistor port plate} {
     lassign $upper x y
     set landing [expr {[lindex $frame 3] + 0.6}]
     stub m2 $x $y $landing
-    paint_box m3 [expr {$x - 0.3}] [expr {$landing - 0.3}] [expr {$x + 0.3}] [expr {$landing + 0.3}]
-    paint_box m4 [expr {$x - 0.3}] [expr {$landing - 0.3}] [expr {$x + 0.3}] [expr {$landing + 0.3}]
-    cut 2 $x $landing
-    cut 3 $x $landing
-    cut 4 $x $landing
+    riser $x $landing
     paint_box m5 [expr {$x - 0.5}] [expr {$landing - 0.1}] [expr {$x + 0.5}] [expr {$plate + 1.0}]
 
     lassign $lower x y
@@ -454,11 +459,7 @@ proc snubber_plate {resistor frame y} {
     lassign [lindex $resistor 0] x top
     set landing [expr {$top + 0.6}]
     stub m2 $x $top $landing
-    paint_box m3 [expr {$x - 0.3}] [expr {$landing - 0.3}] [expr {$x + 0.3}] [expr {$landing + 0.3}]
-    paint_box m4 [expr {$x - 0.3}] [expr {$landing - 0.3}] [expr {$x + 0.3}] [expr {$landing + 0.3}]
-    cut 2 $x $landing
-    cut 3 $x $landing
-    cut 4 $x $landing
+    riser $x $landing
     paint_box m5 [expr {$x - 0.5}] [expr {min($landing, $y) - 0.5}] [expr {$x + 0.5}] [expr {max($landing, $y) + 0.5}]
     paint_box m5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {[lindex $frame 0] + 1.0}] [expr {$y + 0.5}]
 }
