@@ -690,20 +690,25 @@ at the same corners (by hand). The capacitors stay at 1 pF, where the
 model's agreement is 10.6 % at its worst and the phase margin 56.6 deg,
 1.6 deg above the limit, at ff_3v6_m40.
 
-Cost, from the signoff runs of the README's results against those of the
-previous results: the worst phase margin is 62.4 deg (62.3 before), the
-worst settling time of the 1 V steps 141 ns at tt_3v3_27 (159 ns at
-ss_3v0_85 before; see the README for every corner), the quiescent current
-0.641 mA, unchanged, and the output leaf keeps its 126.4 um by 121.1 um
-outline, since the two capacitors and resistors fill the free corner below
-C2. On the mended core the slewing bench gives a travel ratio of at most
-1.115 (ff_3v6_m40), a hold of at most 0.092 mV (ss_3v0_85, the 1 V fall
-from VDD - 0.2 V) and a kick of at most 0.0067 mV over the five corners
-(signoff sim slewing, all corners, extracted core).
+Cost, from the CI run of the README's results against the previous CI run:
+the worst phase margin is 56.6 deg at ff_3v6_m40 (62.3 deg before), the
+worst gain margin 25.8 dB (13.6 dB before), the worst 1 V settling time
+161.6 ns at ss_3v0_85 (159.2 ns before), the quiescent current 0.641 mA,
+unchanged, and the output noise at ff_3v6_85 65.7 uV (59.5 uV before,
+note 37). The output leaf keeps its 126.4 um by 121.1 um outline, since the
+two capacitors and resistors fill the free corner below C2. In the same run
+the slewing bench gives a travel ratio of at most 1.115 (ff_3v6_m40), a
+hold of at most 0.092 mV (ss_3v0_85, the 1 V fall from VDD - 0.2 V) and a
+kick of at most 0.0079 mV over the five corners, and local_margin is
+0.687 at its worst.
 
-With the snubbers left out again (the patch tests/faults/gate_snubber_removed.patch,
-applied by hand to a clone and run through the slewing bench at tt_3v3_27),
-the three slewing rows are missed: see the README's fault table.
+With the snubbers left out again (tests/faults/gate_snubber_removed.patch,
+applied by hand to a clone and run through the slewing and local benches at
+tt_3v3_27), all four rows are missed: a travel ratio of 181, a hold of
+951 mV, a kick of 1068 mV and a least |1 + T| of 0.022. In CI the same
+patch is the fault fault_gate_snubber_removed, caught by local_margin,
+whose bench takes under a minute for the five corners where the slewing
+bench takes about twelve core-minutes.
 
 With the settling and function benches' step halved from 1 ns to 0.5 ns at
 tt_3v3_27 (by hand, each run folder of a signoff sim with its tran step
@@ -860,3 +865,37 @@ up for the model's own gain. The offsets at tt_3v3_27 are given below.
      - -2.73 uV
      - -8.37 uV
      - -2.73 uV
+
+37 Output noise after the gate snubbers
+=======================================
+
+The CI run of the README's results missed the output noise stretch row
+(60 uV) at ss_3v0_85 (61.0 uV) and ff_3v6_85 (65.7 uV); before the gate
+snubbers it gave 59.5 uV at ff_3v6_85. By block at ff_3v6_85, the output
+stage's share rose from 18.2 to 27.3 uV and every other block's by 5 to
+8 %. Each 4 kOhm rppd puts a thermal noise current of 2 pA/rtHz into its
+gate above the snubber's 40 MHz corner, and the slower output stage gives
+the noise above 10 MHz, where 80 % of the power lay (note 29), more gain.
+The row is listed in signoff/pending with these figures, as a comment line, since signoff takes no pending row for a row that gates nothing. A larger resistor
+would lower the rppd's own noise but at 8 kOhm the local loop's least
+|1 + T| fell below 0.5 with 0.5 pF (note 33), and no other value was run
+through the noise bench.
+
+38 CI over its two-core time
+============================
+
+With the slewing and local-loop benches, `.ci/run` took 45 min 58 s held to
+two cores and 16 min 50 s with eight, against the 30 minutes that CI may
+take on the smallest machine; before them it took 25 min 26 s and
+10 min 42 s. In the two-core run the buffer's rows took 37.3 minutes and
+its planted faults 5.7. The rows' runs add up to 73 core-minutes, read from
+the run folders' times: the trim procedure 19, the ripple bench 15, the
+slewing bench 12, the tracking bench over mismatch 10, the model bench 5,
+and the rest 12. The slewing bench's rest before its first step and after
+each of its ramps were halved (400 to 200 ns and 200 to 100 ns), which
+saves about 10 % of it; its holds are at the least that its rows allow
+(400 ns) for the 1 V steps and at the least that the slow corners need
+(600 ns) for the full-range and 2 V steps (note 35). The remaining excess,
+about 16 minutes, is not mended: it needs the trim procedure and the
+ripple bench to run in fewer simulations, which was not attempted. The
+item stands in signoff/pending.

@@ -468,11 +468,12 @@ bench at one corner on the extracted core.
        decays. Failing case: the 2 V fall about mid-supply and the kick at
        mid-supply of bench/slewing.sp.
      - high
-     - By hand at tt_3v3_27: travel ratio 180, hold 953 mV, kick 1068 mV
+     - By hand at tt_3v3_27: travel ratio 181, hold 951 mV, kick 1068 mV
        (the fall from 2.65 V to 0.65 V locks at about 0.7 V peak to peak)
      - Gate snubbers RSP, CSP, RSN and CSN (4 kOhm rppd and 1 pF MIM from
        GP to VDD and GN to VSS), design note 33. Rows slewing_travel,
-       slewing_hold and slewing_kick, CI run; the patch
+       slewing_hold and slewing_kick in the CI run: at most 1.115, 0.092 mV
+       and 0.0079 mV over the five corners; the patch
        tests/faults/gate_snubber_removed.patch brings the ring back
        (design note 33)
    * - R5-2
@@ -482,7 +483,8 @@ bench at one corner on the extracted core.
      - exit 2 with every row met
      - The typical recipe runs into build/typical with `--out` and prints
        its table from there; `.ci/run` runs `make typical BENCHES=quiescent`
-       before `make test`, so a broken recipe fails CI
+       before `make test`, so a broken recipe fails CI. On a fresh clone
+       with an empty HOME `make` exits 0 after 5 min 25 s (README section 3)
    * - RD-1
      - A loop gain at INN or at an operating point held at DC cannot see
        the ring, since the global loop is open in a large step and no
@@ -514,12 +516,19 @@ bench at one corner on the extracted core.
      - The travel ratio alone passes a ring of tens of millivolts that dies
        within a few cycles.
      - medium
-     - no row on the loop that rings
-     - Project row local_margin on the local loop's least modulus margin
-       at rest and frozen in a fall and a rise (bench/local.sp,
-       davit/local.py, tests/test_local.py)
+     - no row on the loop that rings; by hand at tt_3v3_27 its least
+       |1 + T| was 0.022 in a falling slew (0.30 at rest)
+     - Project row local_margin, at least 0.5, on the local loop's least
+       |1 + T| at rest and frozen in a fall and a rise (bench/local.sp,
+       davit/local.py, tests/test_local.py): 0.687 at its worst
+       (ff_3v6_m40) in the CI run; the fault
+       fault_gate_snubber_removed plants the slip and this row catches it
    * - RD-5
      - The slewing bench adds to a two-core CI of 25 min 26 s.
      - low
-     - 25 min 26 s on two cores
-     - `.ci/run` timed with JOBS=2 and with every core (README section 2)
+     - 25 min 26 s on two cores, 10 min 42 s on every core
+     - `.ci/run` timed again with the new benches: 45 min 58 s on two
+       cores and 16 min 50 s on every core (README section 2); the slewing
+       bench's first rest and its rests after the ramps were shortened
+       from 400 and 200 ns to 200 and 100 ns. Two-core CI is over its
+       30 minutes and stands in signoff/pending (design note 38)

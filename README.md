@@ -69,67 +69,77 @@ The pins of davit_rail are listed below.
 ## 2 Results
 
 The tables are spec/table.md of the two `signoff run` calls of `.ci/run`
-(signoff 1.6c), run on 2026-12-26 on a clean clone of the commit that made
-the trim name a missing figure, with every core of the machine (JOBS=8),
-on the committed sizes of the sizing run in Davit-rail design notes, note
-17, with the lower mirror moved from 35 to 36 fingers by its new grid (its
-acceptance figures in sizing/sizes.json are the 35-finger point's; every
-row below was run on 36). davit_input, davit_summing and davit_output are
-simulated on their extracted netlists (capacitance only, with the resistor
-bodies and the input well mended by the join, section 7); davit_bias and
-davit_trim are schematic, which is why signoff marks the buffer's rows "on
-the schematic". Worst is over the five corners (typical, slow and fast at
-3.0 V and 3.6 V, -40 C and 85 C), the levels and ramps of each row, and the
-mismatch samples where a row has them; the ripple row is run at three
-corners (below). Both runs ended SIGNOFF PASS: every row of the buffer is
-met, the output noise stretch row too, with its six planted faults caught,
-and the drawn core is DRC clean, LVS matched and catches its layout fault.
-The model's figures come from the Verilog-A model against the same
-transistors (section 8). The rows from the PSRR with the input at 0.2 V
-onwards are the project's own. The same benches at the crossings of the
-ranges, on the schematic, are in doc/crossings.rst (run on an earlier
-circuit). `.ci/run` took 10 min 42 s with every core and 25 min 26 s held
-to two cores (`taskset -c 0,1`, JOBS=2, both runs exit 0 with 309 tests
-passed), against the 30 minutes that CI may take on the smallest machine.
+(signoff 1.6c), run on 2026-12-26 on a clean clone of the commit that set
+the gate snubbers' capacitors back to 1 pF, with every core of the machine
+(JOBS=8), on the committed sizes of the sizing run in Davit-rail design
+notes, note 17, with the lower mirror moved from 35 to 36 fingers by its new
+grid (its acceptance figures in sizing/sizes.json are the 35-finger point's;
+every row below was run on 36) and the gate snubbers of note 33 added by
+hand. davit_input, davit_summing and davit_output are simulated on their
+extracted netlists (capacitance only, with the resistor bodies and the
+input well mended by the join, section 7); davit_bias and davit_trim are
+schematic, which is why signoff marks the buffer's rows "on the schematic".
+Worst is over the five corners (typical, slow and fast at 3.0 V and 3.6 V,
+-40 C and 85 C), the levels and ramps of each row, and the mismatch samples
+where a row has them; the ripple row is run at three corners (below). Both
+runs ended SIGNOFF PASS: every row of the buffer is met, with its seven
+planted faults caught, and the drawn core is DRC clean, LVS matched and
+catches its layout fault. The output noise stretch row, which gates
+nothing, is missed (below). The model's figures
+come from the Verilog-A model against the same transistors (section 8).
+The rows from the PSRR with the input at 0.2 V onwards are the project's
+own. The same benches at the crossings of the ranges, on the schematic, are
+in doc/crossings.rst (run on an earlier circuit). `.ci/run` took 16 min 50 s
+with every core (353 tests passed) and 45 min 58 s held to two cores
+(`taskset -c 0,1`, JOBS=2, on the commit after it, which shares every
+source but the post scripts' common reporting and one layout procedure,
+whose GDS is the same; both runs exit 0 and give the same tables). The
+two-core time is over the 30 minutes that CI may take on the smallest
+machine, and stands in signoff/pending (design note 38). Before the
+slewing and local-loop benches it took 10 min 42 s and 25 min 26 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.059109 | mV | tt_3v3_27 | 0.059109 | 0.059109 | met on the schematic |
-| Sampled error onto 5 pF at every corner | at most 3.4 | 0.084496 | mV | ff_3v6_m40 | 0.047946 | 0.084496 | met on the schematic |
+| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.05892 | mV | tt_3v3_27 | 0.05892 | 0.05892 | met on the schematic |
+| Sampled error onto 5 pF at every corner | at most 3.4 | 0.084334 | mV | ff_3v6_m40 | 0.047756 | 0.084334 | met on the schematic |
 | Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 113.46 | dB | ff_3v6_85 | 113.46 | 115.25 | met on the schematic |
-| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 62.298 | deg | ff_3v6_m40 level=0.5 | 62.298 | 81.63 | met on the schematic |
-| PSRR from VDD at 100 kHz, unity gain | at least 36 | 49.91 | dB | ss_3v0_85 | 49.91 | 54.559 | met on the schematic |
-| PSRR from ground at 100 kHz, unity gain | at least 36 | 49.166 | dB | ss_3v0_85 | 49.166 | 53.43 | met on the schematic |
-| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.030624 | mV | tt_3v3_27 sample 14 | 0.00073627 | 0.030624 | met on the schematic |
+| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 56.629 | deg | ff_3v6_m40 level=0.5 | 56.629 | 77.9 | met on the schematic |
+| PSRR from VDD at 100 kHz, unity gain | at least 36 | 49.888 | dB | ss_3v0_85 | 49.888 | 54.534 | met on the schematic |
+| PSRR from ground at 100 kHz, unity gain | at least 36 | 49.141 | dB | ss_3v0_85 | 49.141 | 53.409 | met on the schematic |
+| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.034298 | mV | tt_3v3_27 sample 1 | 0.00022855 | 0.034298 | met on the schematic |
 | Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.039732 | mV | ff_3v6_m40 | 0.010603 | 0.039732 | met on the schematic |
-| Tracking error over mismatch, trim at mid-code | at most 2 | 1.3036 | mV | tt_3v3_27 sample 18 | 0.11598 | 1.3036 | met on the schematic |
-| Tracking error over mismatch at the slow and fast corners, trim at mid-code | at most 2 | 1.4304 | mV | ff_3v6_85 sample 18 | 0.12546 | 1.4304 | met on the schematic |
-| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 159.22 | ns | ss_3v0_85 level=1 | 96.024 | 159.22 | met on the schematic |
+| Tracking error over mismatch, trim at mid-code | at most 2 | 1.3089 | mV | tt_3v3_27 sample 18 | 0.11276 | 1.3089 | met on the schematic |
+| Tracking error over mismatch at the slow and fast corners, trim at mid-code | at most 2 | 1.436 | mV | ff_3v6_85 sample 18 | 0.12178 | 1.436 | met on the schematic |
+| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 161.58 | ns | ss_3v0_85 level=1 | 100.49 | 161.58 | met on the schematic |
 | Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.64111 | mA | tt_3v3_27 | 0.64111 | 0.64111 | met on the schematic |
-| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 1.923 | us | ss_3v0_m40 ramp_us=1 | 0 | 1.923 | met on the schematic |
-| Verilog-A model against transistors, 1 V step settling time | at most 15 | 14.917 | % | ff_3v6_85 | 7.5294 | 14.917 | met on the schematic |
-| PSRR from VDD at 1 MHz, unity gain | at least 20 | 30.019 | dB | ss_3v0_85 | 30.019 | 34.685 | met on the schematic (stretch) |
-| PSRR from ground at 1 MHz, unity gain | at least 20 | 29.057 | dB | ss_3v0_85 | 29.057 | 33.303 | met on the schematic (stretch) |
-| Offset drift after trim, -40 C to 85 C | at most 5 | 2.0497 | uV/C | tt_3v3_27 sample 25 | 0.036073 | 2.0497 | met on the schematic (stretch) |
-| Offset before trim, standard deviation | no limit | 0.53735 | mV | tt_3v3_27, sigma of 30 samples | 0.53735 | 0.53735 | measured on the schematic (stretch) |
+| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 1.9219 | us | ss_3v0_m40 ramp_us=1 | 0 | 1.9219 | met on the schematic |
+| Verilog-A model against transistors, 1 V step settling time | at most 15 | 10.57 | % | ff_3v6_m40 | 4.6483 | 10.57 | met on the schematic |
+| Output travel over step size: 0.2 V to VDD - 0.2 V and back, 2 V about mid-supply and 1 V at 0.2 V, mid-supply and VDD - 0.2 V, both ways, 5 pF | at most 1.2 | 1.1148 |  | ff_3v6_m40 | 1.07 | 1.1148 | met on the schematic |
+| Output peak-to-peak over the last 200 ns of each hold of at least 400 ns after those steps | at most 0.1 | 0.091918 | mV | ss_3v0_85 | 0.024353 | 0.091918 | met on the schematic |
+| Output peak-to-peak over the last 200 ns of a 400 ns hold after ten cycles of 3 mA at 200 MHz into OUT, at 0.2 V, mid-supply and VDD - 0.2 V | at most 0.1 | 0.0079422 | mV | ff_3v6_85 | 0.0026396 | 0.0079422 | met on the schematic |
+| PSRR from VDD at 1 MHz, unity gain | at least 20 | 29.997 | dB | ss_3v0_85 | 29.997 | 34.66 | met on the schematic (stretch) |
+| PSRR from ground at 1 MHz, unity gain | at least 20 | 29.026 | dB | ss_3v0_85 | 29.026 | 33.28 | met on the schematic (stretch) |
+| Offset drift after trim, -40 C to 85 C | at most 5 | 2.0505 | uV/C | tt_3v3_27 sample 25 | 0.035006 | 2.0505 | met on the schematic (stretch) |
+| Offset before trim, standard deviation | no limit | 0.53817 | mV | tt_3v3_27, sigma of 30 samples | 0.53817 | 0.53817 | measured on the schematic (stretch) |
 | Input pairs, drawn | no limit | 7329.5 | um2 | the bounding box of davit_input | 7329.5 | 7329.5 | measured (stretch) |
 | Folded-cascode summing stage, drawn | no limit | 31572 | um2 | the bounding box of davit_summing | 31572 | 31572 | measured (stretch) |
 | Class-AB output stage and compensation, drawn | no limit | 15305 | um2 | the bounding box of davit_output | 15305 | 15305 | measured (stretch) |
-| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.704 | dB | ss_3v0_85 level=0 | 43.704 | 48.638 | met on the schematic |
-| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.125 | dB | ss_3v0_85 level=0 | 43.125 | 48.495 | met on the schematic |
-| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 2.3707 | us | ss_3v0_m40 level=0 ramp_us=1 | 0 | 2.3707 | met on the schematic |
-| Tracking error over mismatch at the trimmed code | at most 2 | 1.8775 | mV | tt_3v3_27 sample 25 | 0.13166 | 1.8775 | met on the schematic |
-| Offset magnitude after trim at the slow hot and fast cold corners, three samples | at most 0.4 | 0.028571 | mV | ss_3v0_85 sample 3 | 0.003991 | 0.028571 | met on the schematic |
+| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.645 | dB | ss_3v0_85 level=1 | 43.645 | 48.61 | met on the schematic |
+| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.012 | dB | ss_3v0_85 level=0 | 43.012 | 48.458 | met on the schematic |
+| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 2.3723 | us | ss_3v0_m40 level=0 ramp_us=1 | 0 | 2.3723 | met on the schematic |
+| Tracking error over mismatch at the trimmed code | at most 2 | 1.8789 | mV | tt_3v3_27 sample 25 | 0.13297 | 1.8789 | met on the schematic |
+| Offset magnitude after trim at the slow hot and fast cold corners, three samples | at most 0.4 | 0.02759 | mV | ff_3v6_m40 sample 1 | 0.0014368 | 0.02759 | met on the schematic |
 | Least Vds - Vdsat of the summing stacks from 0.2 V to VDD - 0.2 V | at least 0 | 32.37 | mV | ss_3v0_m40 | 32.37 | 80.304 | met on the schematic |
 | Open-loop DC gain with the input at 0.2 V and VDD - 0.2 V | at least 80 | 88.267 | dB | ff_3v6_85 level=0 | 88.267 | 103.26 | met on the schematic |
-| Gain margin as a unity-gain buffer, 5 pF, least over every phase crossing up to 10 GHz | at least 10 | 13.594 | dB | ss_3v0_85 level=0.5 | 13.594 | 29.418 | met on the schematic |
-| Integrated output noise from 1 Hz to 100 MHz, unity gain, 5 pF | at most 60 | 59.528 | uV | ff_3v6_85 | 41.889 | 59.528 | met on the schematic (stretch) |
+| Gain margin as a unity-gain buffer, 5 pF, least over every phase crossing up to 10 GHz | at least 10 | 25.814 | dB | ff_3v6_85 level=0.5 | 25.814 | 40.262 | met on the schematic |
+| Least \|1 + T\| of the output stage's local loop at GP and GN, at rest and in both slews, 5 pF | at least 0.5 | 0.68699 |  | ff_3v6_m40 | 0.68699 | 0.75489 | met on the schematic |
+| Integrated output noise from 1 Hz to 100 MHz, unity gain, 5 pF | at most 60 | 65.653 | uV | ff_3v6_85 | 45.239 | 65.653 | missed on the schematic (stretch) |
 | Largest over least output quiescent current from 0.2 V to VDD - 0.2 V, unloaded | at most 2 | 1.7599 |  | tt_3v3_27 | 1.7599 | 1.7599 | met on the schematic |
 | Least current of the smaller output device from 0.2 V to VDD - 0.2 V, 10 kOhm to VDD/2 | at least 10 | 78.828 | uA | ss_3v0_m40 | 78.828 | 102.16 | met on the schematic |
 | Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 11.424 | % | ff_3v6_85 | 0.58517 | 11.424 | met on the schematic |
 | Least current of either half of the output floating pair and of its replica, 0.2 V to VDD - 0.2 V, 10 kOhm | at least 4 | 6.9051 | uA | ff_3v6_85 | 6.9051 | 13.146 | met on the schematic |
-| Largest mean output shift under 100 mVpp square ripple with 1 ns edges on VDD or ground, 10 and 50 MHz | at most 0.3 | 0.18778 | mV | ff_3v6_m40 level=1 | 0.077576 | 0.18778 | met on the schematic |
-| Settling of the Verilog-A model, 1 V steps at 0.2 V, mid-supply and VDD - 0.2 V, both directions, 5 pF | at most 300 | 166.94 | ns | ss_3v0_85 | 121.86 | 166.94 | met on the schematic |
+| Largest mean output shift under 100 mVpp square ripple with 1 ns edges on VDD or ground, 10 and 50 MHz | at most 0.3 | 0.17628 | mV | ss_3v0_85 level=1 | 0.10572 | 0.17628 | met on the schematic |
+| Settling of the Verilog-A model, 1 V steps at 0.2 V, mid-supply and VDD - 0.2 V, both directions, 5 pF | at most 300 | 160.05 | ns | ss_3v0_85 | 118.02 | 160.05 | met on the schematic |
 
 The drawn core's rows are these:
 
@@ -137,16 +147,16 @@ The drawn core's rows are these:
 |---|---|---|---|---|---|---|---|
 | Tracking error from 0.2 V to VDD - 0.2 V, 10 kOhm, drawn input pairs | at most 2 | 0.039732 | mV | ff_3v6_m40 | 0.010603 | 0.039732 | met |
 | Open-loop DC gain at mid-supply, drawn folded cascode | at least 80 | 113.46 | dB | ff_3v6_85 | 113.46 | 115.25 | met |
-| Phase margin as a unity-gain buffer, 5 pF, drawn output stage and compensation | at least 55 | 62.298 | deg | ff_3v6_m40 level=0.5 | 62.298 | 81.63 | met |
+| Phase margin as a unity-gain buffer, 5 pF, drawn output stage and compensation | at least 55 | 56.629 | deg | ff_3v6_m40 level=0.5 | 56.629 | 77.9 | met |
 
-The mismatch rows moved from the previous CI run (tracking over mismatch at
-typical 1.30 mV against 1.13 mV, at the trimmed code 1.88 mV against
-1.23 mV, offset sigma 0.54 mV against 0.44 mV). The netlists differ in
-device order and content, so a seed does not give the same draws; a second
-set of 30 draws at typical (`signoff sim signoff/davit_rail.toml trim
---corner tt_3v3_27 --seed 2`) gave 0.45 mV, 1.58 mV at the trimmed code and
-0.035 mV after trim. The tracking row at the trimmed code keeps 0.12 mV of
-margin in the CI run.
+The mismatch rows are within 0.01 mV of the previous CI run's, before the
+gate snubbers (tracking over mismatch at typical 1.31 mV against 1.30 mV,
+at the trimmed code 1.88 mV against 1.88 mV, offset sigma 0.54 mV against
+0.54 mV). On an earlier circuit a second set of 30 draws at typical
+(`signoff sim signoff/davit_rail.toml trim --corner tt_3v3_27 --seed 2`)
+gave 0.45 mV, 1.58 mV at the trimmed code and 0.035 mV after trim; it was
+not run again. The tracking row at the trimmed code keeps 0.12 mV of margin
+in the CI run.
 
 The offset under supply ripple is held by the project's row
 ripple_offset_shift (bench/ripple.sp): unity gain, trim pins on the chip's
@@ -155,37 +165,68 @@ ground, 100 mVpp square ripple with 1 ns edges on VDD and then on the
 ground pin, at 10 MHz and at 50 MHz, in one transient a level. The figure
 is the largest change of the output's mean over whole periods against the
 mean with no ripple. The row runs at three corners in CI, since each
-transient takes about 1.2 core-minutes (10.5 core-minutes for the nine runs
-of the two-core run), so the other two corners would add about 3.5 minutes
-to the two-core run's 25 min 26 s; they were run by hand with
-`signoff sim signoff/davit_rail.toml ripple --corner C -j 3` on the same
-deck and netlists. The table gives the largest shift at each
+transient takes about 1.2 core-minutes, so the other two corners would add
+about 3.5 minutes to the two-core run; they were run by hand with
+`signoff sim signoff/davit_rail.toml ripple --corner ss_3v0_m40,ff_3v6_85`
+on the same deck and netlists. The table gives the largest shift at each
 corner and level, with the segment that sets it, and the largest
 peak-to-peak output ripple.
 
 | Corner     | Input at 0.2 V | Mid-supply | Input at VDD - 0.2 V | Output ripple | Run |
 |---|---|---|---|---|---|
-| tt_3v3_27  | 0.088 mV (VDD, 10 MHz) | 0.105 mV (ground, 50 MHz) | 0.174 mV (ground, 50 MHz) | 149 mVpp | CI |
-| ss_3v0_85  | 0.096 mV (VDD, 10 MHz) | 0.078 mV (VDD, 50 MHz)    | 0.178 mV (ground, 10 MHz) | 150 mVpp | CI |
-| ff_3v6_m40 | 0.085 mV (VDD, 10 MHz) | 0.118 mV (ground, 50 MHz) | 0.188 mV (ground, 50 MHz) | 149 mVpp | CI |
-| ss_3v0_m40 | 0.110 mV (VDD, 10 MHz) | 0.170 mV (ground, 50 MHz) | 0.184 mV (ground, 10 MHz) | 151 mVpp | by hand |
-| ff_3v6_85  | 0.080 mV (VDD, 10 MHz) | 0.079 mV (VDD, 50 MHz)    | 0.157 mV (ground, 10 MHz) | 145 mVpp | by hand |
+| tt_3v3_27  | 0.112 mV (VDD, 10 MHz) | 0.121 mV (ground, 50 MHz) | 0.164 mV (ground, 10 MHz) | 125 mVpp | CI |
+| ss_3v0_85  | 0.119 mV (VDD, 10 MHz) | 0.120 mV (ground, 50 MHz) | 0.176 mV (ground, 10 MHz) | 118 mVpp | CI |
+| ff_3v6_m40 | 0.106 mV (VDD, 10 MHz) | 0.133 mV (VDD, 50 MHz)    | 0.166 mV (ground, 50 MHz) | 129 mVpp | CI |
+| ss_3v0_m40 | 0.138 mV (VDD, 10 MHz) | 0.150 mV (ground, 50 MHz) | 0.181 mV (ground, 10 MHz) | 127 mVpp | by hand |
+| ff_3v6_85  | 0.095 mV (VDD, 10 MHz) | 0.101 mV (ground, 50 MHz) | 0.153 mV (ground, 10 MHz) | 123 mVpp | by hand |
 
-Every shift is within 0.3 mV, the least margin 0.11 mV at ff_3v6_m40 with
-the input at VDD - 0.2 V. The output's own ripple, 139 to 151 mV peak to
-peak, is larger than the supply's: at typical each 1 ns edge moves the
+Every shift is within 0.3 mV, the least margin 0.12 mV at ss_3v0_m40 with
+the input at VDD - 0.2 V. The output's own ripple, 118 to 129 mV peak to
+peak (139 to 151 mV before the gate snubbers), is larger than the supply's: at typical each 1 ns edge moves the
 output by up to 70 mV for about 40 ns (design note 28). The means are taken
 by the trapezoid rule between edges with a 0.25 ns step limit, to within
 about 6 uV of a 0.1 ns step (design note 27).
 
+Stability in large steps is held by the slewing bench (bench/slewing.sp,
+davit/slewing.py): one transient a corner at a 0.1 ns step limit, with 1 ns
+edges through 1 kOhm onto 5 pF and trim at mid-code. It steps from 0.2 V to
+VDD - 0.2 V and back and 2 V about mid-supply both ways, each held 600 ns,
+and 1 V both ways at 0.2 V, mid-supply and VDD - 0.2 V, each held 400 ns,
+and then drives ten cycles of 3 mA at 200 MHz into OUT at rest at
+VDD - 0.2 V, mid-supply and 0.2 V, each followed by 400 ns. The script
+finds the steps and kicks in the waveforms and prints each one's travel
+(the integral of |dOUT/dt| from the step to the end of its hold, over the
+step's size) and the peak-to-peak over the last 200 ns of its hold. The
+project's row local_margin holds the loop that rang before the gate
+snubbers (design note 33): bench/local.sp opens the global loop, holds OUT
+at mid-supply at DC only, and freezes the circuit at rest and in a falling
+and a rising slew, with each Miller capacitor's current supplied by a source
+that a servo sets; davit/local.py takes Tian's loop gain at the breaks in
+GP and GN and prints the least |1 + T|. A least |1 + T| of 0.5 is a peak
+sensitivity of 2, which holds at least 6 dB of gain margin and 29 degrees of
+phase margin. The table gives these figures at each corner, with the step
+or state that sets each.
+
+| Corner     | Travel ratio | Worst step | Hold | Worst hold | Kick | Worst kick | local_margin | Worst state |
+|---|---|---|---|---|---|---|---|---|
+| tt_3v3_27  | 1.089 | fall 3.10 V to 2.10 V | 0.0510 mV | fall 3.10 V to 2.10 V | 0.0043 mV | kick at 0.20 V | 0.700 | fall gn |
+| ss_3v0_m40 | 1.084 | fall 2.80 V to 1.80 V | 0.0495 mV | rise 1.80 V to 2.80 V | 0.0026 mV | kick at 0.20 V | 0.746 | rest gn |
+| ss_3v0_85  | 1.070 | fall 2.80 V to 1.80 V | 0.0919 mV | fall 2.80 V to 1.80 V | 0.0040 mV | kick at 0.20 V | 0.707 | fall gn |
+| ff_3v6_m40 | 1.115 | fall 3.40 V to 2.40 V | 0.0244 mV | fall 3.40 V to 2.40 V | 0.0046 mV | kick at 0.20 V | 0.687 | fall gn |
+| ff_3v6_85  | 1.099 | fall 3.40 V to 2.40 V | 0.0785 mV | fall 3.40 V to 2.40 V | 0.0079 mV | kick at 0.20 V | 0.755 | fall gn |
+
 The noise bench prints each block's share of the output noise
-(davit/noise.py, from every device's spectrum). At ff_3v6_85, where the
-stretch row is tightest (59.5 uV against 60 uV in the CI run), the summing
-stage gives 45.9 uV, the input pairs 28.9 uV, the output stage 18.2 uV,
-the bias generator 15.9 uV and the trim DAC 4.8 uV, added in power. By hand
-at the same corner, 80 % of the power lay above 10 MHz, beyond the loop's
-bandwidth, and the largest single sources were the output-side cascodes
-MC2 and MD2 (design note 29).
+(davit/noise.py, from every device's spectrum). The output noise stretch
+row (60 uV) is missed since the gate snubbers went in, at ss_3v0_85
+(61.0 uV) and ff_3v6_85 (65.7 uV). It is listed in signoff/pending as a
+comment line, since signoff takes no pending row for a row that gates
+nothing. At
+ff_3v6_85 the summing stage gives 48.1 uV, the input pairs 30.5 uV, the
+output stage 27.3 uV, the bias generator 17.2 uV and the trim DAC 5.1 uV,
+added in power, against 45.9, 28.9, 18.2, 15.9 and 4.8 uV (59.5 uV in all)
+before them: the snubbers' rppd add their own noise at GP and GN, and every
+block's share above 10 MHz, where 80 % of the power lay, grows (design
+notes 29 and 37).
 
 ## 3 Use
 
@@ -195,6 +236,9 @@ Two commands cover normal work:
     make test     # what CI runs: netlists, layouts, pytest, signoff run on each configuration
 
 `make` exits non-zero when a row is missed at tt_3v3_27, after the table.
+On a fresh clone with an empty HOME it took 5 min 25 s with its default of
+two jobs, held to two cores (netlists, layouts, extraction, the model and every bench at
+tt_3v3_27), and exited 0 after printing every row met.
 
 Other targets are `make netlist` (build/netlist/CELL.spice from the
 schematics), `make layout` and `make extract` (section 7), `make size` (the
@@ -282,10 +326,10 @@ entered twice: once against the transistors' settling row and once against
 the model's own settling row, because the model takes its bandwidth and
 slew from the faulty circuit. The snubber fault is caught in CI by the
 local-loop row, whose bench takes under a minute for the five corners; run
-by hand through the slewing bench at tt_3v3_27 (`signoff sim
-signoff/davit_rail.toml slewing --corner tt_3v3_27` on a clone with the
-patch applied and rebuilt), it misses all three slewing rows: a travel
-ratio of 180, a hold of 953 mV and a kick of 1068 mV.
+by hand through the slewing and local benches at tt_3v3_27 (`signoff sim
+signoff/davit_rail.toml slewing local --corner tt_3v3_27` on a clone with
+the patch applied and rebuilt), it misses all four rows: a travel ratio of
+181, a hold of 951 mV, a kick of 1068 mV and a least |1 + T| of 0.022.
 
 ## 6 Crossings
 
@@ -312,7 +356,7 @@ Metal4. No general router is used.
 |---------------|---------------------------------------------------------------------------------------------------------|
 | davit_input   | each pair a common centroid of two rows (A B over B A) with a dummy at each row end, tails above and below |
 | davit_summing | MS1/MS2 (A B B A over B A A B) and MM1/MM2 (A B A B A B over B A B A B A) in units of six fingers, each pair over two crossed rows with a dummy at each row end and a tie strip across its ring between the rows; RS and R rppd side by side with a dummy each side; cascodes and the replica pair between |
-| davit_output  | reference stacks at one end, floating pair and output devices at the OUT end, the two cap_cmim above with their rsil below them |
+| davit_output  | reference stacks at one end, floating pair and output devices at the OUT end, the two cap_cmim above with their rsil below them, and the gate snubbers' rppd and cap_cmim in the corner below C2, fed from the GP and GN tracks |
 
 With 23 and 37 fingers a device, the input pairs' rows differ by one finger
 of each device, so the two centroids lie on one vertical line and 1/23 and
@@ -341,14 +385,14 @@ signoff/pending. Each rppd and rsil body's capacitance to substrate comes
 out on a net of its own, held by an Rfloat; the join takes it off those
 nets and puts it half at each terminal of the resistors, shared out in
 proportion to each body's figure from the deck's poly area and perimeter
-capacitance (190 fF in davit_summing, 12 fF in davit_output). The input
+capacitance (190 fF in davit_summing, 17 fF in davit_output). The input
 PMOS pair's n-well on TP gets no capacitance to substrate; its rectangle,
 written by layout/davit_input.tcl, is given the kit's n-well junction
 figures (ddnwpsub in the kit's diode library) at 1 V of reverse bias, 127
 fF, as a capacitor, since signoff takes no diode in an extraction (design
 note 30). A third departure is left in, on the pessimistic side: the deck
 also counts every gate's area as poly capacitance to substrate, which the
-models already hold, 30.4, 42.3 and 7.5 % of the extracted capacitance of
+models already hold, 30.4, 42.3 and 6.3 % of the extracted capacitance of
 davit_input, davit_summing and davit_output (`make extract` prints the
 shares; design note 31).
 
@@ -460,9 +504,8 @@ transistor_offset_0p5_uv at mid-supply). Any failed simulation, missing
 column or failed fit exits non-zero, and a .model parameter that the
 compiled model does not know fails the run.
 
-The agreement at each corner, from
-`signoff sim signoff/davit_rail.toml model --corner C --samples 0 -j 1` on
-the circuit with the gate snubbers, is given below. Times are the longest
+The agreement at each corner, from the model bench's logs of the CI run of
+section 2, is given below. Times are the longest
 of the six steps, and the loop fit's departure is the worst of the three
 levels.
 
@@ -482,7 +525,8 @@ VDD - 0.2 V is 16 % short of the transistors' (design note 36). The
 model's offset equals the transistors' to within 0.01 uV at 0.2 V,
 mid-supply and VDD - 0.2 V at every corner. With the Miller fault planted,
 the model settles in 485 to 725 ns over the five corners, against 487 to
-755 ns on its transistors.
+755 ns on its transistors (by hand, `signoff sim` of the model bench on a
+clone with the patch applied).
 
 ## 9 Repository
 
@@ -493,7 +537,7 @@ the model settles in 485 to 725 ns over the five corners, against 487 to
 | spice/     | top level                                                                  |
 | model/     | Verilog-A model                                                            |
 | bench/     | ngspice testbenches, crossings configuration                               |
-| davit/     | sizing flow, trim procedure, model fit, crossings table, finger joining    |
+| davit/     | sizing flow, trim procedure, model fit, crossings table, finger joining, post scripts of the noise, slewing and local-loop benches |
 | sizing/    | sizing history and accepted point                                          |
 | signoff/   | sign-off configuration, locked limits, pending list                        |
 | tests/     | pytest suites, test inputs in tests/cases/, fault patches in tests/faults/ |
