@@ -4,14 +4,15 @@ Davit-rail is a rail-to-rail input, class-AB output unity-gain buffer with a
 6-bit production offset trim, built as analog IP for IHP SG13G2 from sg13_hv
 MOS only. It drives the 5 pF sampling capacitor of an image sensor's column
 ADC from 0.2 V to VDD - 0.2 V, on a 3.0 V to 3.6 V supply from -40 C to 85 C.
-Its offset is trimmed at mid-supply, to 0.031 mV at its worst over 30
+Its offset is trimmed at mid-supply, to 0.034 mV at its worst over 30
 mismatch samples against the specification's 0.4 mV, and stays there under
-fast supply ripple, which shifts the output's mean by 0.19 mV at most.
+fast supply ripple, which shifts the output's mean by 0.18 mV at most.
 Over the input range the offset moves from its trimmed value, because near
 each rail one input pair is off and the other pair's own offset appears:
-the tracking error over mismatch reaches 1.30 mV with the trim at mid-code
+the tracking error over mismatch reaches 1.31 mV with the trim at mid-code
 and 1.88 mV at each sample's own trimmed code (CI run of section 2; a
-second set of 30 draws gave 1.58 mV at the trimmed code).
+second set of 30 draws on an earlier circuit gave 1.58 mV at the trimmed
+code).
 
 ## 1 Design
 
