@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .raw import RawError, read_raw
+from .raw import RawError, print_report, read_raw
 
 NOISE = "onoise_"
 TOP = "xdut."
@@ -78,14 +78,11 @@ def main(argv=None):
     else:
         print(__doc__, file=sys.stderr)
         return 2
-    try:
-        blocks, whole = block_noise(read_raw(path))
-    except NoiseError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for block, volts in sorted(blocks.items()):
-        print(f"noise_{block}_uv = {1e6 * volts:.6g}")
-    return 0
+    def produce():
+        blocks, _ = block_noise(read_raw(path))
+        return [f"noise_{block}_uv = {1e6 * volts:.6g}" for block, volts in sorted(blocks.items())]
+
+    return print_report("noise", produce)
 
 
 if __name__ == "__main__":
