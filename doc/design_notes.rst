@@ -899,3 +899,68 @@ saves about 10 % of it; its holds are at the least that its rows allow
 about 16 minutes, is not mended: it needs the trim procedure and the
 ripple bench to run in fewer simulations, which was not attempted. The
 item stands in signoff/pending.
+
+39 Phase margin through the PMOS pair's turn-off
+================================================
+
+The phase_margin row runs the loop bench at 0.2 V, mid-supply and
+VDD - 0.2 V only. Swept in 50 mV steps from 0.3 V to 1.1 V off each rail
+(the loop bench with sweep=1, rows phase_margin_turnoff and
+phase_margin_turnoff_3v0), the landed circuit gave the least margins
+below, by `signoff sim signoff/davit_rail.toml loop -j 4 --samples 0` on
+the extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lower sweep
+     - Upper sweep
+     - Mid-supply
+   * - tt_3v3_27
+     - 62.45 deg at 0.80 V
+     - 60.67 deg at 2.45 V
+     - 62.43 deg
+   * - ss_3v0_m40
+     - 62.62 deg at 0.90 V
+     - 60.89 deg at 2.05 V
+     - 62.65 deg
+   * - ss_3v0_85
+     - 66.92 deg at 0.85 V
+     - 65.24 deg at 2.20 V
+     - 66.93 deg
+   * - ff_3v6_m40
+     - 56.60 deg at 0.80 V
+     - 54.68 deg at 2.75 V
+     - 56.63 deg
+   * - ff_3v6_85
+     - 60.74 deg at 0.70 V
+     - 58.95 deg at 2.90 V
+     - 60.74 deg
+   * - ff_3v6_m40 at 3.0 V
+     - 56.28 deg at 0.80 V
+     - 54.48 deg at 2.15 V
+     - 56.44 deg
+
+The upper dip lies where the PMOS pair's tail XMPT leaves saturation. At
+ff_3v6_m40 with the input at 2.75 V its Vds is 0.154 V against a Vdsat of
+0.238 V, it carries 82.9 uA of its 97.0 uA, and its output conductance is
+271 uS against 0.34 uS at mid-supply, while the unity-gain frequency is
+still 20.7 MHz against 21.4 MHz. The least gain margin over the same
+sweeps is 25.7 dB (ff_3v6_85), far above its 10 dB.
+
+The mechanism was confirmed on copies of the ff_3v6_m40 run folder with
+the netlist edited and the input stepped in one ngspice run (by hand, same
+loop-gain formula). With XMPT's drain fed to TP through 1 kH and held to
+VDD by 1 F, so that the tail keeps its DC current and admits no signal
+current, the margin at 2.75 V rose from 54.68 to 56.94 deg, and the dip
+was gone. Without the n-well capacitance of TP it moved by 0.05 deg. With
+the lower mirror MM1 and MM2 at a quarter of their area (180 um by 2 um)
+the dip shrank to 0.4 deg, and the margin at mid-supply rose from 56.6 to
+65.1 deg. So the tail's triode conductance lets the input's common mode
+(half the loop signal, since INN is OUT) move the PMOS pair's current,
+which enters FB1 and FB2 equally, and the lower mirror returns the FB1 half
+to FB2 only with its own lag, so part of it reaches GN near the
+unity-gain frequency. The NMOS pair's current enters FT1 and FT2, whose
+path to the mirror is the same, and its tail leaves saturation near 0.8 V
+with a dip of about 0.4 deg.

@@ -184,6 +184,70 @@ def test_gain_margin_not_printed_without_crossing(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Loop margins through a pair's turn-off
+# ---------------------------------------------------------------------------
+
+# The sweep's inputs, 0.3 V to 1.1 V off the rail that the level names
+DISTANCES = [round(0.3 + 0.05 * step, 3) for step in range(17)]
+BUMP_WIDTH = 0.04
+
+
+def sweep_inputs(level):
+    return [VDD - distance if level == 1 else distance for distance in DISTANCES]
+
+
+def bump_gain(level_in, bumps):
+    return 1 + sum(gain * math.exp(-((level_in - at) / BUMP_WIDTH) ** 2) for at, gain in bumps)
+
+
+def dip_params(bumps, pole3=1e15):
+    (at1, gain1), (at2, gain2) = bumps
+    return {**loop_params(TWO_POLE), "loop_pole3": pole3, "bump1_at": at1, "bump1_gain": gain1,
+            "bump2_at": at2, "bump2_gain": gain2, "bump_width": BUMP_WIDTH}
+
+
+def phase_margin(**values):
+    return 180 + loop_gain(falling_crossings(**values)[-1], **values)[1]
+
+
+# Two bumps of unequal gain at two inputs of the sweep, in both orders and off
+# both rails; the deeper dip must be found at its own input.
+@pytest.mark.parametrize("level, bumps, deeper", [
+    (0, ((0.5, 0.5), (0.9, 1.5)), 0.9),
+    (0, ((0.5, 1.5), (0.9, 0.5)), 0.5),
+    (1, ((VDD - 0.5, 0.5), (VDD - 0.9, 1.5)), VDD - 0.9),
+])
+def test_loop_sweep_finds_least_phase_margin(tmp_path, level, bumps, deeper):
+    margins = {level_in: phase_margin(**{**TWO_POLE, "dc_gain": TWO_POLE["dc_gain"] * bump_gain(level_in, bumps)})
+               for level_in in sweep_inputs(level)}
+    least = min(margins, key=margins.get)
+    assert least == pytest.approx(deeper)
+    assert phase_margin(**TWO_POLE) - margins[least] > 10
+
+    figures = bench("loop", "loop_dip", tmp_path, level=level, sweep=1, **dip_params(bumps))
+    assert figures["pm_sweep_deg"] == pytest.approx(margins[least], abs=0.5)
+    assert figures["pm_sweep_input_v"] == pytest.approx(deeper, abs=1e-6)
+    assert "pm_deg" not in figures
+
+
+def test_loop_sweep_least_gain_margin(tmp_path):
+    # A gain that does not move the phase lowers every margin by its own decibels.
+    bumps = ((0.6, 0.4), (1.0, 1.2))
+    three_pole = {**THREE_POLE, "pole2": 15e6}
+    least = min(gain_margins(**{**three_pole, "dc_gain": three_pole["dc_gain"] * bump_gain(level_in, bumps)})[0]
+                for level_in in sweep_inputs(0))
+    assert gain_margins(**three_pole)[0] - least > 5
+
+    figures = bench("loop", "loop_dip", tmp_path, level=0, sweep=1, **dip_params(bumps, pole3=60e6))
+    assert figures["gm_sweep_db"] == pytest.approx(least, abs=0.3)
+
+
+def test_loop_sweep_needs_a_rail(tmp_path):
+    with pytest.raises(SimulationError):
+        bench("loop", "loop_dip", tmp_path, level=0.5, sweep=1, **dip_params(((0.5, 0.5), (0.9, 1.5))))
+
+
+# ---------------------------------------------------------------------------
 # Settling and overshoot
 # ---------------------------------------------------------------------------
 
