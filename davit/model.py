@@ -476,9 +476,9 @@ def slews(time, value):
 
 
 def overshoots(waves):
-    """Sum of the overshoots after every step, both directions, in V."""
-    return sum(overshoot(*waves[level], *edges) for level in LEVELS
-               for edges in ((STEP_UP, STEP_DOWN), (STEP_DOWN, STEP_END)))
+    """Sums of the overshoots after the rising and after the falling steps of every level, in V."""
+    return {"rise": sum(overshoot(*waves[level], STEP_UP, STEP_DOWN) for level in LEVELS),
+            "fall": sum(overshoot(*waves[level], STEP_DOWN, STEP_END) for level in LEVELS)}
 
 
 def settling(time, value):
@@ -523,7 +523,8 @@ def parameters(figures, vdd):
         "width_p":   width_p,
         "mirror_n":  1 / (2 * math.pi * loop[1][1]),
         "mirror_p":  1 / (2 * math.pi * loop[0][1]),
-        "swing":     MIRROR_SWING,
+        "swing_rise": MIRROR_SWING,
+        "swing_fall": MIRROR_SWING,
         "cmiller":   CMILLER,
         "gain":      10 ** (figures["openloop"]["gain_db"] / 20),
         "rout":      1 / (2 * math.pi * loop[0.5][2] * LOAD),
@@ -536,21 +537,22 @@ def parameters(figures, vdd):
 
 
 def calibrate(circuit, model, transistor):
-    """Scale the slew currents and the mirror swing until the model's 20-80 % slews and its
-    overshoot after the 1 V steps are the transistors'.
+    """Scale the slew currents and the mirror swings until the model's 20-80 % slews and its
+    overshoots after the rising and after the falling 1 V steps are the transistors'.
 
     The lower rail sets the PMOS pair's currents, mid-supply the gain with both pairs, and the upper
     rail the NMOS pair's rising current. The steps at the rails pass the other pair's turn-on, so the
     updates are damped to avoid swinging between them. A wider mirror swing leaves more of the
-    mirror's lag at the end of a slew, and more overshoot.
+    mirror's lag at the end of a slew, and more overshoot, in that slew's direction.
     """
     target = {level: slews(*transistor[level]) for level in LEVELS}
     target_overshoot = overshoots(transistor)
     for attempt in range(CALIBRATIONS):
         waves = model_steps(circuit, model, f"model_calibration_{attempt + 1}")
         found = overshoots(waves)
-        if target_overshoot > 0 and found > 0:
-            model["swing"] *= min(4, max(0.25, target_overshoot / found))
+        for direction in ("rise", "fall"):
+            if target_overshoot[direction] > 0 and found[direction] > 0:
+                model[f"swing_{direction}"] *= min(4, max(0.25, target_overshoot[direction] / found[direction]))
         modelled = {level: slews(*waves[level]) for level in LEVELS}
         for direction in ("rise", "fall"):
             ratio = {level: target[level][direction] / modelled[level][direction] for level in LEVELS}
@@ -575,7 +577,7 @@ UNITS = {
     "vos_n": ("vos_n_uv", 1e6), "vos_p": ("vos_p_uv", 1e6), "vos_both": ("vos_both_uv", 1e6),
     "on_n": ("on_n_v", 1), "width_n": ("width_n_mv", 1e3),
     "on_p": ("on_p_v", 1), "width_p": ("width_p_mv", 1e3),
-    "mirror_n": ("mirror_n_ns", 1e9), "mirror_p": ("mirror_p_ns", 1e9),  "swing": ("swing_mv", 1e3),
+    "mirror_n": ("mirror_n_ns", 1e9), "mirror_p": ("mirror_p_ns", 1e9),  "swing_rise": ("swing_rise_mv", 1e3), "swing_fall": ("swing_fall_mv", 1e3),
     "cmiller": ("cmiller_pf", 1e12), "gain": ("gain_db", None), "rout": ("rout_ohm", 1),
     "share_vdd": ("share_vdd_pct", 100), "share_vss": ("share_vss_pct", 100),
     "iq": ("iq_ua", 1e6), "iq_out": ("iq_out_ua", 1e6), "trim_step": ("trim_step_uv", 1e6),

@@ -41,6 +41,10 @@ log = logging.getLogger("davit.sizing")
 # device is an even number of six-finger units, split equally over the two
 # crossed rows of its layout. Resistor lengths and the Miller side are relaxed
 # for the refinement; finger counts and current ratios stay whole.
+# The PMOS tail's fingers are 5 um wide at L 4 um, so that its larger Vdsat
+# spreads the pair's turn-off near VDD over a wider input range. A stiff tail
+# turns the pair off abruptly, and the common-mode current that its triode
+# conductance admits then reaches GN through the lower mirror's lag.
 SPACE = anneal.Space([
     anneal.Variable.grid("n_pair_fingers",        20,   28,   1),
     anneal.Variable.grid("p_pair_fingers",        24,   40,   1),
@@ -107,7 +111,7 @@ def devices(point):
     scale = ratio * BIAS_RESISTOR_WIDTH / RESISTOR_WIDTH
     return {
         "davit_input":   {"MN1": n_pair, "MN2": n_pair, "MP1": p_pair, "MP2": p_pair,
-                          "MNT": fingers("tail_ratio", 10, 2), "MPT": fingers("tail_ratio", 20, 4)},
+                          "MNT": fingers("tail_ratio", 10, 2), "MPT": fingers("tail_ratio", 5, 4)},
         "davit_summing": {"MS1": upper, "MS2": upper, "RS1": upper_resistor, "RS2": upper_resistor,
                           "MM1": mirror, "MM2": mirror, "R1": degeneration, "R2": degeneration,
                           "MC1": p_cascode, "MC2": p_cascode, "MFP": float_p},

@@ -36,7 +36,8 @@ module davit_rail(VDD, VSS, INP, INN, OUT, IBIAS, T5, T4, T3, T2, T1, T0);
     parameter real both_fall  = 0      from (-1:inf);
     parameter real mirror_n   = 10n    from (0:inf);  // time constant of the lower mirror, NMOS pair's half
     parameter real mirror_p   = 10n    from (0:inf);  // and the PMOS pair's half
-    parameter real swing      = 0.05   from (0:inf);  // lag of a mirror half that doubles its speed
+    parameter real swing_rise = 0.05   from (0:inf);  // lag of a mirror half that doubles its speed, OUT rising
+    parameter real swing_fall = 0.05   from (0:inf);  // and falling
 
     // integrator and output
     parameter real cmiller    = 1p     from (0:inf);  // integrator capacitance, sets the scale of gm and the limits
@@ -54,7 +55,7 @@ module davit_rail(VDD, VSS, INP, INN, OUT, IBIAS, T5, T4, T3, T2, T1, T0);
     parameter real trim_step  = 70u    from [0:inf);  // input-referred trim step at mid-supply
     parameter real trim_mid   = 32;
 
-    real lag_n, lag_p, supply, common, spread, differential;
+    real lag_n, lag_p, reach_n, reach_p, supply, common, spread, differential;
     real weight_n, weight_p, weight_mid_n, weight_mid_p, offset_n, offset_p;
     real current_n, current_p, share_n, share_p, rise, fall, gm_mid, code, trim;
     real high, low, state, clamp;
@@ -112,10 +113,14 @@ module davit_rail(VDD, VSS, INP, INN, OUT, IBIAS, T5, T4, T3, T2, T1, T0);
 
         // Half of each pair's signal reaches the integrator through the lower mirror.
         // The mirror speeds up as its current leaves its bias, doubling at a lag of the swing.
+        // A half lags above its drive as the drive falls back at the end of a rise, and
+        // below it at the end of a fall, so each swing sets the overshoot of one direction.
         lag_n = V(MN) - limited(differential + offset_n, 2*rise_n/gm_n, 2*fall_n/gm_n);
         lag_p = V(MP) - limited(differential + offset_p, 2*rise_p/gm_p, 2*fall_p/gm_p);
-        I(MN) <+ lag_n*(1 + sqrt(lag_n*lag_n + 1e-8)/swing) + mirror_n*ddt(V(MN));
-        I(MP) <+ lag_p*(1 + sqrt(lag_p*lag_p + 1e-8)/swing) + mirror_p*ddt(V(MP));
+        reach_n = logistic(lag_n/1m)/swing_rise + logistic(-lag_n/1m)/swing_fall;
+        reach_p = logistic(lag_p/1m)/swing_rise + logistic(-lag_p/1m)/swing_fall;
+        I(MN) <+ lag_n*(1 + sqrt(lag_n*lag_n + 1e-8)*reach_n) + mirror_n*ddt(V(MN));
+        I(MP) <+ lag_p*(1 + sqrt(lag_p*lag_p + 1e-8)*reach_p) + mirror_p*ddt(V(MP));
         current_n = weight_n*gm_n*(differential + offset_n + V(MN))/2;
         current_p = weight_p*gm_p*(differential + offset_p + V(MP))/2;
 

@@ -44,8 +44,8 @@ xwvcp   VCP   VSS  cparasitic C=15f
 xwvcn   VCN   VSS  cparasitic C=13f
 * VBN, 290 um: davit_bias, davit_output, davit_summing
 xwvbn   VBN   VSS  cparasitic C=42f
-* VTP, 239 um: davit_bias, davit_input
-xwvtp   VTP   VSS  cparasitic C=34f
+* VTP, 224 um: davit_bias, davit_input
+xwvtp   VTP   VSS  cparasitic C=32f
 * VTN, 164 um: davit_bias, davit_input
 xwvtn   VTN   VSS  cparasitic C=24f
 * VBT, 145 um: davit_bias, davit_trim

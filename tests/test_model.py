@@ -285,7 +285,7 @@ def osdi(tmp_path_factory):
 
 PARAMETERS = {"gm_n": 60e-6, "gm_p": 50e-6, "rise_n": 12e-6, "fall_n": 10e-6, "rise_p": 11e-6, "fall_p": 9e-6,
               "on_n": 0.9, "width_n": 0.05, "on_p": 0.9, "width_p": 0.05, "mirror_n": 10e-9, "mirror_p": 6e-9,
-              "swing": 0.2, "gain": 1e5, "rout": 30, "share_vdd": 0.5, "share_vss": 0.3, "iq": 600e-6,
+              "swing_rise": 0.2, "swing_fall": 0.2, "gain": 1e5, "rout": 30, "share_vdd": 0.5, "share_vss": 0.3, "iq": 600e-6,
               "iq_out": 150e-6, "trim_step": 70e-6}
 
 
@@ -397,8 +397,45 @@ def test_model_uses_no_operator_that_openvaf_gets_wrong():
     assert not re.search(r"\b(cross|timer|transition|idtmod|absdelay|above|last_crossing)\s*\(", text)
 
 
-@pytest.mark.parametrize("name", ["mirror_swing", "tilt_fall"])
+@pytest.mark.parametrize("name", ["mirror_swing", "tilt_fall", "swing"])
 def test_a_parameter_the_compiled_model_lacks_fails(osdi, tmp_path, name):
     lines = [*unity_gain(1.65), ".control", "op", "let offset = v(out) - v(inp)", "print offset", ".endc"]
     with pytest.raises(SimulationError, match="unrecognized parameter"):
         simulate(osdi, tmp_path, lines, **{name: 0.1})
+
+
+def step_overshoots(osdi, folder, **changes):
+    lines = ["VDD vdd 0 3.3", "IBIAS vdd ibias 10u",
+             "VIN inp 0 pwl(0 1.15 1u 1.15 1.001u 2.15 2u 2.15 2.001u 1.15 3u 1.15)",
+             "N1 vdd 0 inp out out ibias vdd 0 0 0 0 0 davit_rail_model", "CLOAD out 0 5p",
+             ".control", "tran 0.5n 3u", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {folder}/step.txt v(out)", "let points = length(v(out))", "print points", ".endc"]
+    simulate(osdi, folder, lines, **changes)
+    time, value = model.read_columns(folder / "step.txt", ["time", "v(out)"])
+    return (model.overshoot(time, value, model.STEP_UP, model.STEP_DOWN),
+            model.overshoot(time, value, model.STEP_DOWN, model.STEP_END))
+
+
+# A wider swing leaves more of the mirror's lag after a slew, and each swing acts on
+# the overshoot of its own direction alone.
+def test_each_swing_sets_the_overshoot_of_its_own_direction(osdi, tmp_path):
+    rise, fall = step_overshoots(osdi, tmp_path)
+    wider_rise = step_overshoots(osdi, tmp_path, swing_rise=0.8)
+    wider_fall = step_overshoots(osdi, tmp_path, swing_fall=0.8)
+    assert rise > 1e-3 and fall > 1e-3
+    assert wider_rise[0] > 1.2 * rise and wider_rise[1] == pytest.approx(fall, rel=0.02)
+    assert wider_fall[1] > 1.2 * fall and wider_fall[0] == pytest.approx(rise, rel=0.02)
+
+
+def test_overshoots_are_summed_by_direction():
+    time = numpy.linspace(0, model.STEP_END, 3001)
+    waves = {}
+    for index, level in enumerate(model.LEVELS):
+        rise, fall = 1e-3 * (index + 1), 4e-3 * (index + 1)
+        value = numpy.where(time < model.STEP_UP, 0.0, 1.0)
+        value = numpy.where((time > model.STEP_UP + 50e-9) & (time < model.STEP_UP + 60e-9), 1.0 + rise, value)
+        value = numpy.where(time >= model.STEP_DOWN, 0.0, value)
+        value = numpy.where((time > model.STEP_DOWN + 50e-9) & (time < model.STEP_DOWN + 60e-9), -fall, value)
+        waves[level] = (time, value)
+    found = model.overshoots(waves)
+    assert found == {"rise": pytest.approx(6e-3), "fall": pytest.approx(24e-3)}

@@ -75,7 +75,7 @@ C {lab_pin.sym} 100 180 0 1 {name=p34 sig_type=std_logic lab=VSS}
 N 100 120 200 120 {lab=VSS}
 C {lab_pin.sym} 200 120 0 1 {name=p35 sig_type=std_logic lab=VSS}
 T {VTP sink, 10 uA, 1:1 copy} 10 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 120 0 0 {name=MPT l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 120 0 0 {name=MPT l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 120 0 0 {name=p36 sig_type=std_logic lab=VTP}
 N 420 90 420 60 {lab=VDD}
 C {lab_pin.sym} 420 60 0 1 {name=p37 sig_type=std_logic lab=VDD}
@@ -83,7 +83,7 @@ N 420 150 420 180 {lab=VTP}
 C {lab_pin.sym} 420 180 0 1 {name=p38 sig_type=std_logic lab=VTP}
 N 420 120 520 120 {lab=VDD}
 C {lab_pin.sym} 520 120 0 1 {name=p39 sig_type=std_logic lab=VDD}
-T {PMOS tail diode, kicks stay on VTP} 330 200 0 0 0.25 0.25 {}
+T {PMOS tail diode, kicks stay on VTP, one tail finger} 330 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 120 0 0 {name=MP6 l=4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 120 0 0 {name=p40 sig_type=std_logic lab=VBP}
 N 740 90 740 60 {lab=VDD}

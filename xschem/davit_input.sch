@@ -47,7 +47,7 @@ N 740 -280 840 -280 {lab=VSS}
 C {lab_pin.sym} 840 -280 0 1 {name=p22 sig_type=std_logic lab=VSS}
 T {NMOS pair, WL 400 um2 matching floor} 650 -200 0 0 0.25 0.25 {}
 T {PMOS pair} 0 0 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 140 0 0 {name=MPT l=4u w=180u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 80 140 0 0 {name=MPT l=4u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 140 0 0 {name=p23 sig_type=std_logic lab=VBP}
 N 100 110 100 80 {lab=VDD}
 C {lab_pin.sym} 100 80 0 1 {name=p24 sig_type=std_logic lab=VDD}
@@ -55,7 +55,7 @@ N 100 170 100 200 {lab=TP}
 C {lab_pin.sym} 100 200 0 1 {name=p25 sig_type=std_logic lab=TP}
 N 100 140 200 140 {lab=VDD}
 C {lab_pin.sym} 200 140 0 1 {name=p26 sig_type=std_logic lab=VDD}
-T {PMOS tail, tail_ratio x VTP diode, 80 uA floor} 10 220 0 0 0.25 0.25 {}
+T {PMOS tail, tail_ratio x VTP diode, 80 uA floor, narrow fingers for a gradual turn-off} 10 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 140 0 0 {name=MP1 l=1u w=370u ng=37 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 140 0 0 {name=p27 sig_type=std_logic lab=INN}
 N 420 110 420 80 {lab=TP}
