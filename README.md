@@ -393,7 +393,7 @@ figures (ddnwpsub in the kit's diode library) at 1 V of reverse bias, 127
 fF, as a capacitor, since signoff takes no diode in an extraction (design
 note 30). A third departure is left in, on the pessimistic side: the deck
 also counts every gate's area as poly capacitance to substrate, which the
-models already hold, 30.4, 42.3 and 6.3 % of the extracted capacitance of
+models already hold, 27.0, 42.3 and 6.3 % of the extracted capacitance of
 davit_input, davit_summing and davit_output (`make extract` prints the
 shares; design note 31).
 
