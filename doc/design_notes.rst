@@ -964,3 +964,84 @@ to FB2 only with its own lag, so part of it reaches GN near the
 unity-gain frequency. The NMOS pair's current enters FT1 and FT2, whose
 path to the mirror is the same, and its tail leaves saturation near 0.8 V
 with a dip of about 0.4 deg.
+
+Neither link can be removed outright. The pair must lose its current as the
+input nears VDD, so its current follows the common mode somewhere in the
+turn-off. A current switch from TP into FB1 and FB2 would hold the total
+into the folding nodes, but the two halves of the switch then carry the
+whole tail at VDD - 0.2 V, and their mismatch adds an offset there that the
+trim at mid-supply does not see, while the tracking row at the trimmed code
+is within 0.12 mV of its limit. A smaller lower mirror is ruled out by the
+same row, since the mirror carries the largest share of the tracking error
+over mismatch (note 3). The repair is at the tail: narrower fingers raise
+its Vdsat, so that it leaves saturation over a wider range of input and its
+conductance in triode grows more slowly. The bias diode keeps the ratio of
+nine. The least phase margins through the upper sweep, by hand on the
+drawn and extracted leaves with the fingers changed in the schematic, are
+given below, with the model's worst agreement over the five corners (model
+bench, note 40).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail fingers
+     - ff_3v6_m40
+     - ff_3v6_m40 at 3.0 V
+     - Model agreement
+   * - 20 um (landed)
+     - 54.68 deg
+     - 54.48 deg
+     - 10.6 % (ff_3v6_m40)
+   * - 6 um
+     - not run
+     - 55.46 deg
+     - 11.2 % (ss_3v0_m40)
+   * - 5 um (kept)
+     - 55.77 deg
+     - 55.58 deg
+     - 10.9 % (tt_3v3_27)
+   * - 4 um
+     - not run
+     - 55.73 deg
+     - not run
+   * - 3.5 um
+     - 55.99 deg
+     - 55.81 deg
+     - 14.9 % (ss_3v0_m40)
+
+The margin at mid-supply is 56.7 deg at ff_3v6_m40 (56.4 deg at 3.0 V), so
+the dip that is left is about 0.8 deg. Narrower fingers take the tail out
+of saturation nearer mid-supply at 3.0 V, where with 3.5 um fingers it kept
+only 168 mV of Vds - Vdsat at mid-supply at ss_3v0_m40 and the falling step
+at VDD - 0.2 V settled 12.5 ns later on the transistors (126.8 ns), since
+the tail then limits the PMOS pair's slew current near the top. The 5 um
+fingers are the kept balance between the two. With them XMPT keeps 247 mV
+(ss_3v0_m40) to 683 mV (ff_3v6_85) of Vds - Vdsat at mid-supply over the
+five corners and 92 to 96 uA, about 1 % less than before (operating points
+by hand on the extracted leaves). A decoupling capacitor of 1
+or 3 pF from VTP to VDD moved the least margin by at most 0.2 deg (ideal
+capacitors, by hand), and is not used. The lower sweep is unchanged (56.7
+deg at 0.8 V at ff_3v6_m40), and the least gain margin through either
+sweep is 26.0 dB. The shorter input leaf (5928 um2 against 7330 um2) also
+shortens the VTP route from 239 um to 224 um.
+
+40 The model's overshoot by direction
+=====================================
+
+With the narrower PMOS tail of note 39 the model bench missed its 15 % at
+tt_3v3_27 (18.6 % with 3.5 um and with 5 um fingers), on the rise at 0.2 V:
+the transistors settled in 96.5 ns against the model's 114.5 ns. Both ring
+after the slew. The transistors' undershoot reached -0.967 mV of the 1 mV
+band, while before the change it reached -0.999 mV and left the band once
+more, so their settling time had been 107.8 ns. The model's undershoot,
+-1.08 mV, followed from an overshoot of 17.5 mV against the transistors'
+13.9 mV, while after the falls it overshot 17.8 mV against 20.7 to 23.0 mV.
+One swing fitted to the sum of both directions cannot give both.
+
+The mirror swing is now two parameters. swing_rise acts where a mirror
+half's lag is positive, as its drive falls back at the end of a rise, and
+swing_fall where it is negative, and each is rescaled by the ratio of the
+transistors' overshoots to the model's in its own direction. With the 5 um
+tail the worst agreement over the five corners is 10.9 % (tt_3v3_27, the
+rise at mid-supply, by hand). With the swing of each direction assigned to
+the other, the calibration diverged (swing_fall to 63 V).

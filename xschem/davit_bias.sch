@@ -240,6 +240,12 @@ C {lab_pin.sym} 1360 1660 0 1 {name=p94 sig_type=std_logic lab=VBN}
 N 1360 1750 1360 1780 {lab=VSS}
 C {lab_pin.sym} 1360 1780 0 1 {name=p95 sig_type=std_logic lab=VSS}
 T {VBN to VSS, 1.4 pF} 1290 1800 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1720 0 0 {name=DTP model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+N 1680 1690 1680 1660 {lab=VTP}
+C {lab_pin.sym} 1680 1660 0 1 {name=p208 sig_type=std_logic lab=VTP}
+N 1680 1750 1680 1780 {lab=VDD}
+C {lab_pin.sym} 1680 1780 0 1 {name=p209 sig_type=std_logic lab=VDD}
+T {VTP to VDD, 1.4 pF, so that the narrow tail's gate follows VDD ripple} 1610 1800 0 0 0.25 0.25 {}
 T {Wire loads} 0 2000 0 0 0.5 0.5 {}
 T {Bias lines leave the cell, VBP feeds six gates here} 0 2035 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 40 2140 0 0 {name=CW_VDD model=cparasitic C=30f spiceprefix=X}

@@ -18,7 +18,10 @@ code).
 
 Complementary NMOS and PMOS input pairs, balanced in transconductance,
 feed a folded-cascode summing stage whose upper sources and lower mirror are
-degenerated with rppd. The summing stage drives a Monticelli floating
+degenerated with rppd. The PMOS pair's tail is drawn in narrow fingers
+(5 um at L 4 um), whose larger saturation voltage spreads the pair's
+turn-off near VDD over a wider input range, so that the phase margin holds
+through it (design note 39). The summing stage drives a Monticelli floating
 class-AB control and the output transistors, compensated by two Miller
 capacitors from OUT to the sources of the output branch's cascodes. A
 series RC from each output gate to its rail (4 kOhm rppd and 1 pF MIM)
@@ -449,8 +452,10 @@ a logistic function of its tail's gate: the higher input for the NMOS pair
 below VDD). Half of each pair's signal reaches the integrator directly and
 half through the lower mirror, a lag of time constant mirror_n or mirror_p,
 which gives the loop its pole-zero doublet. The mirror speeds up as its
-current leaves its bias, doubling at a lag of `swing`, so that the overshoot
-after a slew follows the transistors'. The sum drives a Miller integrator
+current leaves its bias, doubling at a lag of `swing_rise` where the lag is
+positive, as the drive falls back at the end of a rise, and of `swing_fall`
+where it is negative, so that the overshoot after a slew follows the
+transistors' in each direction. The sum drives a Miller integrator
 of 1 pF through a tanh limit whose two sides are the slew currents of the
 summing stage. With one pair conducting they are that pair's own (rise_n,
 fall_n, rise_p, fall_p), with both they are blended by the pairs' shares of
@@ -484,14 +489,14 @@ sources of the parameters are listed below.
 | trim_step                      | offset at codes 0 and 63, unity gain at mid-supply                               |
 | slew currents, both_rise/fall  | 20-80 % slew of the 1 V steps at each level and direction, model rescaled to match |
 | fall_n                         | 20-80 % slew of the falling step at VDD - 0.2 V, not rescaled (design note 36)   |
-| swing                          | sum of the overshoots after the 1 V steps, model rescaled to match               |
+| swing_rise, swing_fall         | sums of the overshoots after the rising and the falling 1 V steps, model rescaled to match |
 
 The loop gain is fitted from 100 kHz to four times its unity-gain frequency
 as ft/s (1/2 + 1/2 (1 + s/p_m)^-1) (1 + s/p_2)^-1. A fit that departs from
 the loop gain by more than 10 % rms stops the bench. The model's offset is
 affine in vos_n, vos_p and vos_both, so they are solved from one model run
 in which each is also raised by 10 uV on an instance of its own. The slew
-currents and the swing are then rescaled together over eight model runs. The
+currents and the swings are then rescaled together over eight model runs. The
 transistor runs use the settling bench's stimulus: 1 V steps up at 1 us and
 down at 2 us, centred at 0.7 + level (VDD - 1.4) for levels 0, 0.5 and 1,
 with 1 ns edges through 1 kOhm onto 5 pF and trim at mid-code. The settling
