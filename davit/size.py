@@ -41,10 +41,6 @@ log = logging.getLogger("davit.sizing")
 # device is an even number of six-finger units, split equally over the two
 # crossed rows of its layout. Resistor lengths and the Miller side are relaxed
 # for the refinement; finger counts and current ratios stay whole.
-# The PMOS tail's fingers are 5 um wide at L 4 um, so that its larger Vdsat
-# spreads the pair's turn-off near VDD over a wider input range. A stiff tail
-# turns the pair off abruptly, and the common-mode current that its triode
-# conductance admits then reaches GN through the lower mirror's lag.
 SPACE = anneal.Space([
     anneal.Variable.grid("n_pair_fingers",        20,   28,   1),
     anneal.Variable.grid("p_pair_fingers",        24,   40,   1),
@@ -109,6 +105,9 @@ def devices(point):
 
     # Bias copies: the same drop across ratio-scaled resistors, the same current density in the diodes
     scale = ratio * BIAS_RESISTOR_WIDTH / RESISTOR_WIDTH
+
+    # The PMOS tail's narrow fingers raise its Vdsat, so that the pair turns off
+    # gradually near VDD and its common-mode current stays small through the turn-off.
     return {
         "davit_input":   {"MN1": n_pair, "MN2": n_pair, "MP1": p_pair, "MP2": p_pair,
                           "MNT": fingers("tail_ratio", 10, 2), "MPT": fingers("tail_ratio", 5, 4)},
