@@ -900,6 +900,12 @@ about 16 minutes, is not mended: it needs the trim procedure and the
 ripple bench to run in fewer simulations, which was not attempted. The
 item stands in signoff/pending.
 
+The loop bench's turn-off sweeps (note 39) add twelve runs of about 70 s.
+With them `.ci/run` took 56 min 50 s held to two cores and 20 min 36 s
+with eight, and the rows' runs add up to about 91 core-minutes (trim 21,
+ripple 17, loop 15, slewing 13, tracking 10), read from the file times of
+the two-core run's folders.
+
 39 Phase margin through the PMOS pair's turn-off
 ================================================
 
@@ -971,15 +977,16 @@ turn-off. A current switch from TP into FB1 and FB2 would hold the total
 into the folding nodes, but the two halves of the switch then carry the
 whole tail at VDD - 0.2 V, and their mismatch adds an offset there that the
 trim at mid-supply does not see, while the tracking row at the trimmed code
-is within 0.12 mV of its limit. A smaller lower mirror is ruled out by the
-same row, since the mirror carries the largest share of the tracking error
-over mismatch (note 3). The repair is at the tail: narrower fingers raise
-its Vdsat, so that it leaves saturation over a wider range of input and its
-conductance in triode grows more slowly. The bias diode keeps the ratio of
-nine. The least phase margins through the upper sweep, by hand on the
-drawn and extracted leaves with the fingers changed in the schematic, are
-given below, with the model's worst agreement over the five corners (model
-bench, note 40).
+was within 0.12 mV of its limit on the landed circuit's draws. A smaller
+lower mirror is ruled out by the same row, since the mirror carries the
+largest share of the tracking error over mismatch (note 3). The repair is
+at the tail: narrower fingers raise its Vdsat, so that it leaves saturation
+over a wider range of input and its conductance in triode grows more
+slowly. The bias diode keeps the ratio of nine. The least phase margins
+through the upper sweep, by hand on the drawn and extracted leaves with the
+fingers changed in the schematic, are given below, with the model's worst
+agreement over the five corners (model bench with the swings of note 40),
+all without the VTP capacitor that follows.
 
 .. list-table::
    :header-rows: 1
@@ -991,7 +998,7 @@ bench, note 40).
    * - 20 um (landed)
      - 54.68 deg
      - 54.48 deg
-     - 10.6 % (ff_3v6_m40)
+     - 10.6 % (ff_3v6_m40, one swing)
    * - 6 um
      - not run
      - 55.46 deg
@@ -1018,12 +1025,28 @@ the tail then limits the PMOS pair's slew current near the top. The 5 um
 fingers are the kept balance between the two. With them XMPT keeps 247 mV
 (ss_3v0_m40) to 683 mV (ff_3v6_85) of Vds - Vdsat at mid-supply over the
 five corners and 92 to 96 uA, about 1 % less than before (operating points
-by hand on the extracted leaves). A decoupling capacitor of 1
-or 3 pF from VTP to VDD moved the least margin by at most 0.2 deg (ideal
-capacitors, by hand), and is not used. The lower sweep is unchanged (56.7
-deg at 0.8 V at ff_3v6_m40), and the least gain margin through either
-sweep is 26.0 dB. The shorter input leaf (5928 um2 against 7330 um2) also
-shortens the VTP route from 239 um to 224 um.
+by hand on the extracted leaves). The lower sweep is unchanged (56.7 deg at
+0.8 V at ff_3v6_m40), and the least gain margin through either sweep is
+26.0 dB. The shorter input leaf (6055 um2 against 7330 um2) also shortens
+the VTP route from 239 um to 224 um.
+
+The CI run of the 5 um tail met every row, but the ripple bench's shift at
+0.2 V rose at every corner it runs (0.112 to 0.160 mV at tt_3v3_27, on VDD
+at 10 MHz), and at mid-supply as well. VTP had no capacitor, so its only
+coupling to VDD was the gate capacitance of the tail and its diode, now a
+quarter of what it was, against 32 fF of wire load to VSS, and a supply
+edge moved the tail's Vsg. A 30 um cap_cmim from VTP to VDD (DTP, 1.4 pF)
+brought that shift to 0.075 mV, and raised the least phase margin of the
+upper sweep by 0.15 deg (55.92 deg at ff_3v6_m40, 55.73 deg at 3.0 V), by
+hand and again in the CI run of the README. The settling bench at ss_3v0_85
+gave 165.2 ns with it against 165.7 ns without, so the capacitor's recovery
+after the tail's kicks near VDD (note 10) costs nothing that shows.
+
+In the same CI run the local loop's least \|1 + T\| at ss_3v0_m40 is 0.632,
+in the frozen fall at GN, against 0.746 at rest before. The landed circuit
+gave 0.806 in that state and 1.38 at GP (by hand), so the frozen fall is a
+different operating point with the narrower tail; its cause was not traced.
+The row holds 0.5.
 
 40 The model's overshoot by direction
 =====================================
@@ -1042,6 +1065,7 @@ The mirror swing is now two parameters. swing_rise acts where a mirror
 half's lag is positive, as its drive falls back at the end of a rise, and
 swing_fall where it is negative, and each is rescaled by the ratio of the
 transistors' overshoots to the model's in its own direction. With the 5 um
-tail the worst agreement over the five corners is 10.9 % (tt_3v3_27, the
-rise at mid-supply, by hand). With the swing of each direction assigned to
+tail the worst agreement over the five corners is 10.9 % by hand, and
+10.1 % with the VTP capacitor in the CI run of the README, both at
+tt_3v3_27 on the rise at mid-supply. With the swing of each direction assigned to
 the other, the calibration diverged (swing_fall to 63 V).

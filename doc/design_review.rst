@@ -532,3 +532,10 @@ bench at one corner on the extracted core.
        bench's first rest and its rests after the ramps were shortened
        from 400 and 200 ns to 200 and 100 ns. Two-core CI is over its
        30 minutes and stands in signoff/pending (design note 38)
+   * - R6-1
+     - Phase margin dips where the PMOS tail leaves saturation
+       (ff_3v6_m40, 2.75 V).
+     - medium
+     - 54.68 deg; 54.48 deg at 3.0 V
+     - 5 um tail fingers, VTP decoupled: 55.92 and 55.73 deg; rows
+       phase_margin_turnoff, phase_margin_turnoff_3v0 (design notes 39, 40)

@@ -4,15 +4,14 @@ Davit-rail is a rail-to-rail input, class-AB output unity-gain buffer with a
 6-bit production offset trim, built as analog IP for IHP SG13G2 from sg13_hv
 MOS only. It drives the 5 pF sampling capacitor of an image sensor's column
 ADC from 0.2 V to VDD - 0.2 V, on a 3.0 V to 3.6 V supply from -40 C to 85 C.
-Its offset is trimmed at mid-supply, to 0.034 mV at its worst over 30
+Its offset is trimmed at mid-supply, to 0.033 mV at its worst over 30
 mismatch samples against the specification's 0.4 mV, and stays there under
-fast supply ripple, which shifts the output's mean by 0.18 mV at most.
-Over the input range the offset moves from its trimmed value, because near
-each rail one input pair is off and the other pair's own offset appears:
-the tracking error over mismatch reaches 1.31 mV with the trim at mid-code
-and 1.88 mV at each sample's own trimmed code (CI run of section 2; a
-second set of 30 draws on an earlier circuit gave 1.58 mV at the trimmed
-code).
+fast supply ripple, which shifts the output's mean by 0.18 mV at most. Over the input range the offset moves from its trimmed
+value, because near each rail one input pair is off and the other pair's
+own offset appears: the tracking error over mismatch reaches 1.08 mV with
+the trim at mid-code and 1.08 mV at each sample's own trimmed code (CI run
+of section 2; the previous set of 30 draws, on the same circuit without the
+VTP capacitor, gave 1.32 mV and 1.90 mV).
 
 ## 1 Design
 
@@ -29,7 +28,8 @@ damps the output stage's own loop through those capacitors, which would
 otherwise ring near 200 MHz after a large step (design note 33). The bias
 generator is fed from a 10 uA bench current. It makes wide-swing cascode
 levels that copy the stacks' degeneration drop, separate gate lines for the
-two tail sources, and decouples every line with cap_cmim. The two cascode
+two tail sources, and decouples every line but VTN and VBT with cap_cmim
+to the rail that it follows. The two cascode
 lines are fed from their diodes through 500 kOhm rhigh, which with their
 cap_cmim keep the diodes' noise off the cascode gates above 0.24 MHz. A binary-weighted
 current DAC of 63 units of about 50 nA steers current between the two upper
@@ -73,94 +73,99 @@ The pins of davit_rail are listed below.
 ## 2 Results
 
 The tables are spec/table.md of the two `signoff run` calls of `.ci/run`
-(signoff 1.6c), run on 2026-12-26 on a clean clone of the commit that set
-the gate snubbers' capacitors back to 1 pF, with every core of the machine
-(JOBS=8), on the committed sizes of the sizing run in Davit-rail design
-notes, note 17, with the lower mirror moved from 35 to 36 fingers by its new
-grid (its acceptance figures in sizing/sizes.json are the 35-finger point's;
-every row below was run on 36) and the gate snubbers of note 33 added by
-hand. davit_input, davit_summing and davit_output are simulated on their
-extracted netlists (capacitance only, with the resistor bodies and the
-input well mended by the join, section 7); davit_bias and davit_trim are
-schematic, which is why signoff marks the buffer's rows "on the schematic".
-Worst is over the five corners (typical, slow and fast at 3.0 V and 3.6 V,
--40 C and 85 C), the levels and ramps of each row, and the mismatch samples
-where a row has them; the ripple row is run at three corners (below). Both
-runs ended SIGNOFF PASS: every row of the buffer is met, with its seven
-planted faults caught, and the drawn core is DRC clean, LVS matched and
-catches its layout fault. The output noise stretch row, which gates
-nothing, is missed (below). The model's figures
+(signoff 1.6c), run on 2026-12-27 on a clean clone of the commit that
+decoupled VTP, held to two cores (`taskset -c 0,1`, JOBS=2), on the
+committed sizes of the sizing run in Davit-rail design notes, note 17, with
+three changes made by hand: the lower mirror moved from 35 to 36 fingers by
+its new grid (its acceptance figures in sizing/sizes.json are the
+35-finger point's), the gate snubbers of note 33, and the PMOS tail's 5 um
+fingers with the VTP capacitor of note 39. davit_input, davit_summing and
+davit_output are simulated on their extracted netlists (capacitance only,
+with the resistor bodies and the input well mended by the join, section 7);
+davit_bias and davit_trim are schematic, which is why signoff marks the
+buffer's rows "on the schematic". Worst is over the five corners (typical,
+slow and fast at 3.0 V and 3.6 V, -40 C and 85 C), the levels and ramps of
+each row, and the mismatch samples where a row has them; the ripple row is
+run at three corners (below). Both runs ended SIGNOFF PASS: every row of
+the buffer is met, with its seven planted faults caught, and the drawn core
+is DRC clean, LVS matched and catches its layout fault. The output noise
+stretch row, which gates nothing, is missed (below). The model's figures
 come from the Verilog-A model against the same transistors (section 8).
 The rows from the PSRR with the input at 0.2 V onwards are the project's
 own. The same benches at the crossings of the ranges, on the schematic, are
-in doc/crossings.rst (run on an earlier circuit). `.ci/run` took 16 min 50 s
-with every core (353 tests passed) and 45 min 58 s held to two cores
-(`taskset -c 0,1`, JOBS=2, on the commit after it, which shares every
-source but the post scripts' common reporting and one layout procedure,
-whose GDS is the same; both runs exit 0 and give the same tables). The
-two-core time is over the 30 minutes that CI may take on the smallest
-machine, and stands in signoff/pending (design note 38). Before the
-slewing and local-loop benches it took 10 min 42 s and 25 min 26 s.
+in doc/crossings.rst (run on an earlier circuit). `.ci/run` took
+56 min 50 s held to two cores (361 tests passed, exit 0), and 20 min 36 s
+with every core (JOBS=8) on the commit before it, which runs the same
+benches on the circuit without the VTP capacitor. The two-core time is over
+the 30 minutes that CI may take on the smallest machine, and stands in
+signoff/pending (design note 38). Before the loop bench's turn-off sweeps
+it took 45 min 58 s and 16 min 50 s, and before the slewing and local-loop
+benches 25 min 26 s and 10 min 42 s.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.05892 | mV | tt_3v3_27 | 0.05892 | 0.05892 | met on the schematic |
-| Sampled error onto 5 pF at every corner | at most 3.4 | 0.084334 | mV | ff_3v6_m40 | 0.047756 | 0.084334 | met on the schematic |
-| Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 113.46 | dB | ff_3v6_85 | 113.46 | 115.25 | met on the schematic |
-| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 56.629 | deg | ff_3v6_m40 level=0.5 | 56.629 | 77.9 | met on the schematic |
-| PSRR from VDD at 100 kHz, unity gain | at least 36 | 49.888 | dB | ss_3v0_85 | 49.888 | 54.534 | met on the schematic |
-| PSRR from ground at 100 kHz, unity gain | at least 36 | 49.141 | dB | ss_3v0_85 | 49.141 | 53.409 | met on the schematic |
-| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.034298 | mV | tt_3v3_27 sample 1 | 0.00022855 | 0.034298 | met on the schematic |
-| Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.039732 | mV | ff_3v6_m40 | 0.010603 | 0.039732 | met on the schematic |
-| Tracking error over mismatch, trim at mid-code | at most 2 | 1.3089 | mV | tt_3v3_27 sample 18 | 0.11276 | 1.3089 | met on the schematic |
-| Tracking error over mismatch at the slow and fast corners, trim at mid-code | at most 2 | 1.436 | mV | ff_3v6_85 sample 18 | 0.12178 | 1.436 | met on the schematic |
-| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 161.58 | ns | ss_3v0_85 level=1 | 100.49 | 161.58 | met on the schematic |
-| Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.64111 | mA | tt_3v3_27 | 0.64111 | 0.64111 | met on the schematic |
-| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 1.9219 | us | ss_3v0_m40 ramp_us=1 | 0 | 1.9219 | met on the schematic |
-| Verilog-A model against transistors, 1 V step settling time | at most 15 | 10.57 | % | ff_3v6_m40 | 4.6483 | 10.57 | met on the schematic |
-| Output travel over step size: 0.2 V to VDD - 0.2 V and back, 2 V about mid-supply and 1 V at 0.2 V, mid-supply and VDD - 0.2 V, both ways, 5 pF | at most 1.2 | 1.1148 |  | ff_3v6_m40 | 1.07 | 1.1148 | met on the schematic |
-| Output peak-to-peak over the last 200 ns of each hold of at least 400 ns after those steps | at most 0.1 | 0.091918 | mV | ss_3v0_85 | 0.024353 | 0.091918 | met on the schematic |
-| Output peak-to-peak over the last 200 ns of a 400 ns hold after ten cycles of 3 mA at 200 MHz into OUT, at 0.2 V, mid-supply and VDD - 0.2 V | at most 0.1 | 0.0079422 | mV | ff_3v6_85 | 0.0026396 | 0.0079422 | met on the schematic |
-| PSRR from VDD at 1 MHz, unity gain | at least 20 | 29.997 | dB | ss_3v0_85 | 29.997 | 34.66 | met on the schematic (stretch) |
-| PSRR from ground at 1 MHz, unity gain | at least 20 | 29.026 | dB | ss_3v0_85 | 29.026 | 33.28 | met on the schematic (stretch) |
-| Offset drift after trim, -40 C to 85 C | at most 5 | 2.0505 | uV/C | tt_3v3_27 sample 25 | 0.035006 | 2.0505 | met on the schematic (stretch) |
-| Offset before trim, standard deviation | no limit | 0.53817 | mV | tt_3v3_27, sigma of 30 samples | 0.53817 | 0.53817 | measured on the schematic (stretch) |
-| Input pairs, drawn | no limit | 7329.5 | um2 | the bounding box of davit_input | 7329.5 | 7329.5 | measured (stretch) |
+| Sampled error onto 5 pF, staircase of 1 V steps, trim at mid-code | at most 3.4 | 0.059015 | mV | tt_3v3_27 | 0.059015 | 0.059015 | met on the schematic |
+| Sampled error onto 5 pF at every corner | at most 3.4 | 0.084094 | mV | ff_3v6_m40 | 0.0484 | 0.084094 | met on the schematic |
+| Open-loop DC gain, output at mid-supply, 5 pF | at least 80 | 113.48 | dB | ff_3v6_85 | 113.48 | 115.27 | met on the schematic |
+| Phase margin as a unity-gain buffer, 5 pF | at least 55 | 56.723 | deg | ff_3v6_m40 level=0.5 | 56.723 | 78.018 | met on the schematic |
+| PSRR from VDD at 100 kHz, unity gain | at least 36 | 49.846 | dB | ss_3v0_85 | 49.846 | 54.494 | met on the schematic |
+| PSRR from ground at 100 kHz, unity gain | at least 36 | 49.096 | dB | ss_3v0_85 | 49.096 | 53.377 | met on the schematic |
+| Offset magnitude after trim, unity gain at mid-supply | at most 0.4 | 0.032863 | mV | tt_3v3_27 sample 14 | 0.00024038 | 0.032863 | met on the schematic |
+| Tracking error from 0.2 V to VDD - 0.2 V against mid-supply, 10 kOhm | at most 2 | 0.039527 | mV | ff_3v6_m40 | 0.01042 | 0.039527 | met on the schematic |
+| Tracking error over mismatch, trim at mid-code | at most 2 | 1.0828 | mV | tt_3v3_27 sample 16 | 0.037075 | 1.0828 | met on the schematic |
+| Tracking error over mismatch at the slow and fast corners, trim at mid-code | at most 2 | 1.1057 | mV | ss_3v0_m40 sample 16 | 0.021661 | 1.1057 | met on the schematic |
+| Settling of a 1 V step to 0.1%, both directions, 5 pF | at most 300 | 165.24 | ns | ss_3v0_85 level=1 | 101.75 | 165.24 | met on the schematic |
+| Quiescent supply current, unloaded, trim at mid-code | at most 0.9 | 0.63968 | mA | tt_3v3_27 | 0.63968 | 0.63968 | met on the schematic |
+| Start-up after the supply ramp, output within 1 mV of final | at most 20 | 1.9153 | us | ss_3v0_m40 ramp_us=1 | 0 | 1.9153 | met on the schematic |
+| Verilog-A model against transistors, 1 V step settling time | at most 15 | 10.08 | % | tt_3v3_27 | 5.5423 | 10.08 | met on the schematic |
+| Output travel over step size: 0.2 V to VDD - 0.2 V and back, 2 V about mid-supply and 1 V at 0.2 V, mid-supply and VDD - 0.2 V, both ways, 5 pF | at most 1.2 | 1.1151 |  | ff_3v6_m40 | 1.0741 | 1.1151 | met on the schematic |
+| Output peak-to-peak over the last 200 ns of each hold of at least 400 ns after those steps | at most 0.1 | 0.057809 | mV | ss_3v0_m40 | 0.02188 | 0.057809 | met on the schematic |
+| Output peak-to-peak over the last 200 ns of a 400 ns hold after ten cycles of 3 mA at 200 MHz into OUT, at 0.2 V, mid-supply and VDD - 0.2 V | at most 0.1 | 0.0076483 | mV | ff_3v6_85 | 0.0022377 | 0.0076483 | met on the schematic |
+| PSRR from VDD at 1 MHz, unity gain | at least 20 | 29.953 | dB | ss_3v0_85 | 29.953 | 34.619 | met on the schematic (stretch) |
+| PSRR from ground at 1 MHz, unity gain | at least 20 | 28.982 | dB | ss_3v0_85 | 28.982 | 33.247 | met on the schematic (stretch) |
+| Offset drift after trim, -40 C to 85 C | at most 5 | 1.1737 | uV/C | tt_3v3_27 sample 13 | 0.038025 | 1.1737 | met on the schematic (stretch) |
+| Offset before trim, standard deviation | no limit | 0.38529 | mV | tt_3v3_27, sigma of 30 samples | 0.38529 | 0.38529 | measured on the schematic (stretch) |
+| Input pairs, drawn | no limit | 6055.1 | um2 | the bounding box of davit_input | 6055.1 | 6055.1 | measured (stretch) |
 | Folded-cascode summing stage, drawn | no limit | 31572 | um2 | the bounding box of davit_summing | 31572 | 31572 | measured (stretch) |
 | Class-AB output stage and compensation, drawn | no limit | 15305 | um2 | the bounding box of davit_output | 15305 | 15305 | measured (stretch) |
-| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.645 | dB | ss_3v0_85 level=1 | 43.645 | 48.61 | met on the schematic |
-| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.012 | dB | ss_3v0_85 level=0 | 43.012 | 48.458 | met on the schematic |
-| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 2.3723 | us | ss_3v0_m40 level=0 ramp_us=1 | 0 | 2.3723 | met on the schematic |
-| Tracking error over mismatch at the trimmed code | at most 2 | 1.8789 | mV | tt_3v3_27 sample 25 | 0.13297 | 1.8789 | met on the schematic |
-| Offset magnitude after trim at the slow hot and fast cold corners, three samples | at most 0.4 | 0.02759 | mV | ff_3v6_m40 sample 1 | 0.0014368 | 0.02759 | met on the schematic |
-| Least Vds - Vdsat of the summing stacks from 0.2 V to VDD - 0.2 V | at least 0 | 32.37 | mV | ss_3v0_m40 | 32.37 | 80.304 | met on the schematic |
-| Open-loop DC gain with the input at 0.2 V and VDD - 0.2 V | at least 80 | 88.267 | dB | ff_3v6_85 level=0 | 88.267 | 103.26 | met on the schematic |
-| Gain margin as a unity-gain buffer, 5 pF, least over every phase crossing up to 10 GHz | at least 10 | 25.814 | dB | ff_3v6_85 level=0.5 | 25.814 | 40.262 | met on the schematic |
-| Least \|1 + T\| of the output stage's local loop at GP and GN, at rest and in both slews, 5 pF | at least 0.5 | 0.68699 |  | ff_3v6_m40 | 0.68699 | 0.75489 | met on the schematic |
-| Integrated output noise from 1 Hz to 100 MHz, unity gain, 5 pF | at most 60 | 65.653 | uV | ff_3v6_85 | 45.239 | 65.653 | missed on the schematic (stretch) |
+| PSRR from VDD at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 43.594 | dB | ss_3v0_85 level=0 | 43.594 | 48.532 | met on the schematic |
+| PSRR from ground at 100 kHz with the input at 0.2 V and VDD - 0.2 V | at least 36 | 42.928 | dB | ss_3v0_85 level=0 | 42.928 | 48.458 | met on the schematic |
+| Start-up with the input at 0.2 V and VDD - 0.2 V | at most 20 | 2.3662 | us | ss_3v0_m40 level=0 ramp_us=1 | 0 | 2.3662 | met on the schematic |
+| Tracking error over mismatch at the trimmed code | at most 2 | 1.083 | mV | tt_3v3_27 sample 13 | 0.037075 | 1.083 | met on the schematic |
+| Offset magnitude after trim at the slow hot and fast cold corners, three samples | at most 0.4 | 0.034185 | mV | ss_3v0_85 sample 2 | 0.022379 | 0.034185 | met on the schematic |
+| Least Vds - Vdsat of the summing stacks from 0.2 V to VDD - 0.2 V | at least 0 | 33.252 | mV | ss_3v0_m40 | 33.252 | 80.304 | met on the schematic |
+| Open-loop DC gain with the input at 0.2 V and VDD - 0.2 V | at least 80 | 88.259 | dB | ff_3v6_85 level=0 | 88.259 | 103.26 | met on the schematic |
+| Gain margin as a unity-gain buffer, 5 pF, least over every phase crossing up to 10 GHz | at least 10 | 25.915 | dB | ff_3v6_85 level=0.5 | 25.915 | 40.695 | met on the schematic |
+| Least phase margin as a unity-gain buffer, 5 pF, inputs 0.3 V to 1.1 V off each rail in 50 mV steps | at least 55 | 55.916 | deg | ff_3v6_m40 level=1 sweep=1 | 55.916 | 66.994 | met on the schematic |
+| Least gain margin as a unity-gain buffer, 5 pF, inputs 0.3 V to 1.1 V off each rail in 50 mV steps | at least 10 | 25.924 | dB | ff_3v6_85 level=1 sweep=1 | 25.924 | 27.113 | met on the schematic |
+| Least phase margin through each turn-off, fast transistors and passives at 3.0 V and -40 C | at least 55 | 55.731 | deg | ff_3v6_m40 level=1 sweep=1 vdd=3.0 | 55.731 | 56.377 | met on the schematic |
+| Least \|1 + T\| of the output stage's local loop at GP and GN, at rest and in both slews, 5 pF | at least 0.5 | 0.63164 |  | ss_3v0_m40 | 0.63164 | 0.75393 | met on the schematic |
+| Integrated output noise from 1 Hz to 100 MHz, unity gain, 5 pF | at most 60 | 65.422 | uV | ff_3v6_85 | 45.057 | 65.422 | missed on the schematic (stretch) |
 | Largest over least output quiescent current from 0.2 V to VDD - 0.2 V, unloaded | at most 2 | 1.7599 |  | tt_3v3_27 | 1.7599 | 1.7599 | met on the schematic |
 | Least current of the smaller output device from 0.2 V to VDD - 0.2 V, 10 kOhm to VDD/2 | at least 10 | 78.828 | uA | ss_3v0_m40 | 78.828 | 102.16 | met on the schematic |
-| Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 11.424 | % | ff_3v6_85 | 0.58517 | 11.424 | met on the schematic |
+| Spread of the PMOS-only (0.2 V) and NMOS-only (VDD - 0.2 V) input transconductance, of the larger | at most 20 | 12.308 | % | ff_3v6_85 | 1.5045 | 12.308 | met on the schematic |
 | Least current of either half of the output floating pair and of its replica, 0.2 V to VDD - 0.2 V, 10 kOhm | at least 4 | 6.9051 | uA | ff_3v6_85 | 6.9051 | 13.146 | met on the schematic |
-| Largest mean output shift under 100 mVpp square ripple with 1 ns edges on VDD or ground, 10 and 50 MHz | at most 0.3 | 0.17628 | mV | ss_3v0_85 level=1 | 0.10572 | 0.17628 | met on the schematic |
-| Settling of the Verilog-A model, 1 V steps at 0.2 V, mid-supply and VDD - 0.2 V, both directions, 5 pF | at most 300 | 160.05 | ns | ss_3v0_85 | 118.02 | 160.05 | met on the schematic |
+| Largest mean output shift under 100 mVpp square ripple with 1 ns edges on VDD or ground, 10 and 50 MHz | at most 0.3 | 0.17686 | mV | ss_3v0_85 level=1 | 0.064383 | 0.17686 | met on the schematic |
+| Settling of the Verilog-A model, 1 V steps at 0.2 V, mid-supply and VDD - 0.2 V, both directions, 5 pF | at most 300 | 161.75 | ns | ss_3v0_m40 | 120.8 | 161.75 | met on the schematic |
 
 The drawn core's rows are these:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tracking error from 0.2 V to VDD - 0.2 V, 10 kOhm, drawn input pairs | at most 2 | 0.039732 | mV | ff_3v6_m40 | 0.010603 | 0.039732 | met |
-| Open-loop DC gain at mid-supply, drawn folded cascode | at least 80 | 113.46 | dB | ff_3v6_85 | 113.46 | 115.25 | met |
-| Phase margin as a unity-gain buffer, 5 pF, drawn output stage and compensation | at least 55 | 56.629 | deg | ff_3v6_m40 level=0.5 | 56.629 | 77.9 | met |
+| Tracking error from 0.2 V to VDD - 0.2 V, 10 kOhm, drawn input pairs | at most 2 | 0.039527 | mV | ff_3v6_m40 | 0.01042 | 0.039527 | met |
+| Open-loop DC gain at mid-supply, drawn folded cascode | at least 80 | 113.48 | dB | ff_3v6_85 | 113.48 | 115.27 | met |
+| Phase margin as a unity-gain buffer, 5 pF, drawn output stage and compensation | at least 55 | 56.723 | deg | ff_3v6_m40 level=0.5 | 56.723 | 78.018 | met |
 
-The mismatch rows are within 0.01 mV of the previous CI run's, before the
-gate snubbers (tracking over mismatch at typical 1.31 mV against 1.30 mV,
-at the trimmed code 1.88 mV against 1.88 mV, offset sigma 0.54 mV against
-0.54 mV). On an earlier circuit a second set of 30 draws at typical
-(`signoff sim signoff/davit_rail.toml trim --corner tt_3v3_27 --seed 2`)
-gave 0.45 mV, 1.58 mV at the trimmed code and 0.035 mV after trim; it was
-not run again. The tracking row at the trimmed code keeps 0.12 mV of margin
-in the CI run.
+The mismatch rows come from a new set of 30 draws. The VTP capacitor is a
+cap_cmim, whose area draw comes before every device that follows it in the
+netlist, so adding it changed every sample. The run before it, on the same
+circuit without the capacitor and with the earlier draws, gave 1.32 mV of
+tracking over mismatch at typical, 1.45 mV at the slow and fast corners,
+1.90 mV at the trimmed code (0.10 mV of margin) and an offset sigma of
+0.54 mV, against 1.08, 1.11, 1.08 and 0.39 mV above. On an earlier circuit
+a third set of 30 draws at typical (`signoff sim signoff/davit_rail.toml
+trim --corner tt_3v3_27 --seed 2`) gave 0.45 mV, 1.58 mV at the trimmed
+code and 0.035 mV after trim; it was not run again.
 
 The offset under supply ripple is held by the project's row
 ripple_offset_shift (bench/ripple.sp): unity gain, trim pins on the chip's
@@ -178,18 +183,46 @@ peak-to-peak output ripple.
 
 | Corner     | Input at 0.2 V | Mid-supply | Input at VDD - 0.2 V | Output ripple | Run |
 |---|---|---|---|---|---|
-| tt_3v3_27  | 0.112 mV (VDD, 10 MHz) | 0.121 mV (ground, 50 MHz) | 0.164 mV (ground, 10 MHz) | 125 mVpp | CI |
-| ss_3v0_85  | 0.119 mV (VDD, 10 MHz) | 0.120 mV (ground, 50 MHz) | 0.176 mV (ground, 10 MHz) | 118 mVpp | CI |
-| ff_3v6_m40 | 0.106 mV (VDD, 10 MHz) | 0.133 mV (VDD, 50 MHz)    | 0.166 mV (ground, 50 MHz) | 129 mVpp | CI |
-| ss_3v0_m40 | 0.138 mV (VDD, 10 MHz) | 0.150 mV (ground, 50 MHz) | 0.181 mV (ground, 10 MHz) | 127 mVpp | by hand |
-| ff_3v6_85  | 0.095 mV (VDD, 10 MHz) | 0.101 mV (ground, 50 MHz) | 0.153 mV (ground, 10 MHz) | 123 mVpp | by hand |
+| tt_3v3_27  | 0.075 mV (ground, 10 MHz) | 0.105 mV (ground, 50 MHz) | 0.165 mV (ground, 10 MHz) | 125 mVpp | CI |
+| ss_3v0_85  | 0.064 mV (ground, 10 MHz) | 0.103 mV (ground, 50 MHz) | 0.177 mV (ground, 10 MHz) | 118 mVpp | CI |
+| ff_3v6_m40 | 0.079 mV (ground, 10 MHz) | 0.107 mV (ground, 50 MHz) | 0.165 mV (ground, 50 MHz) | 129 mVpp | CI |
+| ss_3v0_m40 | 0.071 mV (ground, 10 MHz) | 0.125 mV (ground, 50 MHz) | 0.182 mV (ground, 10 MHz) | 127 mVpp | by hand |
+| ff_3v6_85  | 0.061 mV (ground, 10 MHz) | 0.091 mV (ground, 50 MHz) | 0.152 mV (ground, 10 MHz) | 123 mVpp | by hand |
 
 Every shift is within 0.3 mV, the least margin 0.12 mV at ss_3v0_m40 with
-the input at VDD - 0.2 V. The output's own ripple, 118 to 129 mV peak to
+the input at VDD - 0.2 V. The shifts at 0.2 V and mid-supply are 0.06 to
+0.13 mV, against 0.09 to 0.15 mV on the circuit before the PMOS tail's
+narrower fingers and 0.15 to 0.18 mV with those fingers and no VTP
+capacitor (CI run before it, three corners; design note 39). The output's own ripple, 118 to 129 mV peak to
 peak (139 to 151 mV before the gate snubbers), is larger than the supply's: at typical each 1 ns edge moves the
 output by up to 70 mV for about 40 ns (design note 28). The means are taken
 by the trapezoid rule between edges with a 0.25 ns step limit, to within
 about 6 uV of a 0.1 ns step (design note 27).
+
+The loop's margins through each pair's turn-off are held by the project's
+rows phase_margin_turnoff, gain_margin_turnoff and phase_margin_turnoff_3v0.
+With sweep=1 the loop bench steps the input from 0.3 V to 1.1 V off the
+rail that its level names, in 50 mV steps, in one ngspice run a rail, and
+prints the least phase and gain margins and the input of the least phase
+margin. The third row runs the fast cold corner at 3.0 V, a crossing that
+the locked corners leave out, where the upper dip lies nearest
+mid-supply. The table gives the least phase margin of each sweep with its
+input, the phase margin at mid-supply and the least gain margin of both
+sweeps, from the same CI run.
+
+| Corner            | Lower sweep        | Upper sweep        | Mid-supply | Gain margin |
+|-------------------|--------------------|--------------------|------------|-------------|
+| tt_3v3_27         | 62.53 deg at 0.80 V | 61.79 deg at 2.30 V | 62.52 deg | 26.6 dB |
+| ss_3v0_m40        | 62.70 deg at 0.90 V | 62.05 deg at 1.90 V | 62.73 deg | 26.5 dB |
+| ss_3v0_85         | 66.99 deg at 0.85 V | 66.31 deg at 2.00 V | 67.00 deg | 26.7 dB |
+| ff_3v6_m40        | 56.69 deg at 0.80 V | 55.92 deg at 2.60 V | 56.72 deg | 26.6 dB |
+| ff_3v6_85         | 60.83 deg at 0.70 V | 60.08 deg at 2.70 V | 60.83 deg | 25.9 dB |
+| ff_3v6_m40, 3.0 V | 56.38 deg at 0.80 V | 55.73 deg at 2.00 V | not run   | 26.3 dB |
+
+The upper dip is where the PMOS pair's tail leaves saturation. Its triode
+conductance lets the input's common mode move the pair's current, which
+the lower mirror passes to GN with its lag, and the tail's narrow fingers
+spread that turn-off so that the dip is at most 0.8 deg (design note 39).
 
 Stability in large steps is held by the slewing bench (bench/slewing.sp,
 davit/slewing.py): one transient a corner at a 0.1 ns step limit, with 1 ns
@@ -213,24 +246,23 @@ or state that sets each.
 
 | Corner     | Travel ratio | Worst step | Hold | Worst hold | Kick | Worst kick | local_margin | Worst state |
 |---|---|---|---|---|---|---|---|---|
-| tt_3v3_27  | 1.089 | fall 3.10 V to 2.10 V | 0.0510 mV | fall 3.10 V to 2.10 V | 0.0043 mV | kick at 0.20 V | 0.700 | fall gn |
-| ss_3v0_m40 | 1.084 | fall 2.80 V to 1.80 V | 0.0495 mV | rise 1.80 V to 2.80 V | 0.0026 mV | kick at 0.20 V | 0.746 | rest gn |
-| ss_3v0_85  | 1.070 | fall 2.80 V to 1.80 V | 0.0919 mV | fall 2.80 V to 1.80 V | 0.0040 mV | kick at 0.20 V | 0.707 | fall gn |
-| ff_3v6_m40 | 1.115 | fall 3.40 V to 2.40 V | 0.0244 mV | fall 3.40 V to 2.40 V | 0.0046 mV | kick at 0.20 V | 0.687 | fall gn |
-| ff_3v6_85  | 1.099 | fall 3.40 V to 2.40 V | 0.0785 mV | fall 3.40 V to 2.40 V | 0.0079 mV | kick at 0.20 V | 0.755 | fall gn |
+| tt_3v3_27  | 1.092 | fall 3.10 V to 2.10 V | 0.0359 mV | fall 3.10 V to 2.10 V | 0.0038 mV | kick at 0.20 V | 0.699 | fall gn |
+| ss_3v0_m40 | 1.087 | fall 2.80 V to 1.80 V | 0.0578 mV | rise 1.80 V to 2.80 V | 0.0022 mV | kick at 0.20 V | 0.632 | fall gn |
+| ss_3v0_85  | 1.074 | fall 2.80 V to 1.80 V | 0.0492 mV | fall 2.80 V to 1.80 V | 0.0067 mV | kick at 1.50 V | 0.706 | fall gn |
+| ff_3v6_m40 | 1.115 | fall 3.40 V to 2.40 V | 0.0219 mV | fall 3.40 V to 2.40 V | 0.0045 mV | kick at 0.20 V | 0.686 | fall gn |
+| ff_3v6_85  | 1.099 | fall 3.40 V to 2.40 V | 0.0496 mV | fall 3.40 V to 2.40 V | 0.0076 mV | kick at 0.20 V | 0.754 | fall gn |
 
 The noise bench prints each block's share of the output noise
 (davit/noise.py, from every device's spectrum). The output noise stretch
 row (60 uV) is missed since the gate snubbers went in, at ss_3v0_85
-(61.0 uV) and ff_3v6_85 (65.7 uV). It is listed in signoff/pending as a
+(60.8 uV) and ff_3v6_85 (65.4 uV). It is listed in signoff/pending as a
 comment line, since signoff takes no pending row for a row that gates
-nothing. At
-ff_3v6_85 the summing stage gives 48.1 uV, the input pairs 30.5 uV, the
-output stage 27.3 uV, the bias generator 17.2 uV and the trim DAC 5.1 uV,
-added in power, against 45.9, 28.9, 18.2, 15.9 and 4.8 uV (59.5 uV in all)
-before them: the snubbers' rppd add their own noise at GP and GN, and every
-block's share above 10 MHz, where 80 % of the power lay, grows (design
-notes 29 and 37).
+nothing. At ff_3v6_85 the summing stage gives 48.1 uV, the input pairs
+30.2 uV, the output stage 27.3 uV, the bias generator 16.8 uV and the trim
+DAC 5.1 uV, added in power, against 45.9, 28.9, 18.2, 15.9 and 4.8 uV
+(59.5 uV in all) before the snubbers: the snubbers' rppd add their own
+noise at GP and GN, and every block's share above 10 MHz, where 80 % of the
+power lay, grows (design notes 29 and 37).
 
 ## 3 Use
 
@@ -396,7 +428,7 @@ figures (ddnwpsub in the kit's diode library) at 1 V of reverse bias, 127
 fF, as a capacitor, since signoff takes no diode in an extraction (design
 note 30). A third departure is left in, on the pessimistic side: the deck
 also counts every gate's area as poly capacitance to substrate, which the
-models already hold, 27.0, 42.3 and 6.3 % of the extracted capacitance of
+models already hold, 27.0, 42.3 and 6.1 % of the extracted capacitance of
 davit_input, davit_summing and davit_output (`make extract` prints the
 shares; design note 31).
 
@@ -419,10 +451,10 @@ lower-left corner and size.
 
 | Leaf          | Corner (um)   | Size (um)       | Source                                                        |
 |---------------|---------------|-----------------|---------------------------------------------------------------|
-| davit_input   | (0, 45)       | 85.0 by 86.3    | drawn                                                         |
+| davit_input   | (0, 45)       | 85.0 by 71.3    | drawn                                                         |
 | davit_summing | (100, 0)      | 195.9 by 161.1  | drawn                                                         |
 | davit_output  | (311, 40)     | 126.4 by 121.1  | drawn                                                         |
-| davit_bias    | (100, -105)   | 180 by 95       | estimated: 16 small MOS, three rppd, two folded rhigh, five 30 um cap_cmim |
+| davit_bias    | (100, -105)   | 180 by 95       | estimated: 16 small MOS, three rppd, two folded rhigh, six 30 um cap_cmim |
 | davit_trim    | (0, -105)     | 90 by 95        | estimated: 64 DAC units of 1 um by 20 um in four rows, switches and drivers |
 
 The core measures 447 um by 276 um. A drawn leaf's pins are its port
@@ -515,24 +547,22 @@ section 2, is given below. Times are the longest
 of the six steps, and the loop fit's departure is the worst of the three
 levels.
 
-| Corner     | Model settling | Transistor settling | Worst difference | Loop fit departure | swing  | vos_both |
-|------------|----------------|---------------------|------------------|--------------------|--------|----------|
-| tt_3v3_27  | 140.8 ns       | 140.9 ns            | 6.2 %            | 0.5 %              | 227 mV | 17.8 uV  |
-| ss_3v0_m40 | 158.9 ns       | 155.9 ns            | 10.2 %           | 0.6 %              | 221 mV | 18.2 uV  |
-| ss_3v0_85  | 160.1 ns       | 161.6 ns            | 4.6 %            | 0.4 %              | 274 mV | 13.6 uV  |
-| ff_3v6_m40 | 118.0 ns       | 118.2 ns            | 10.6 %           | 0.6 %              | 180 mV | 30.1 uV  |
-| ff_3v6_85  | 124.1 ns       | 126.8 ns            | 9.0 %            | 0.9 %              | 256 mV | 29.0 uV  |
+| Corner     | Model settling | Transistor settling | Worst difference | Loop fit departure | swing_rise | swing_fall | vos_both |
+|------------|----------------|---------------------|------------------|--------------------|------------|------------|----------|
+| tt_3v3_27  | 143.7 ns       | 143.9 ns            | 10.1 %           | 0.4 %              | 151 mV     | 469 mV     | 17.6 uV  |
+| ss_3v0_m40 | 161.7 ns       | 159.0 ns            | 9.3 %            | 0.6 %              | 188 mV     | 361 mV     | 18.1 uV  |
+| ss_3v0_85  | 161.6 ns       | 165.2 ns            | 5.7 %            | 0.3 %              | 188 mV     | 648 mV     | 13.5 uV  |
+| ff_3v6_m40 | 120.8 ns       | 120.5 ns            | 5.5 %            | 0.6 %              | 126 mV     | 316 mV     | 29.8 uV  |
+| ff_3v6_85  | 127.0 ns       | 129.8 ns            | 5.9 %            | 0.9 %              | 158 mV     | 567 mV     | 28.9 uV  |
 
 Every corner meets the specification's 15 %. The aim of 10 % is missed by
-0.2 % at ss_3v0_m40, where the transistors undershoot by 1.1 mV about
-110 ns after the rising edge at mid-supply and the model stays within the
-band, and by 0.6 % at ff_3v6_m40, where the model's falling slew at
-VDD - 0.2 V is 16 % short of the transistors' (design note 36). The
-model's offset equals the transistors' to within 0.01 uV at 0.2 V,
-mid-supply and VDD - 0.2 V at every corner. With the Miller fault planted,
-the model settles in 485 to 725 ns over the five corners, against 487 to
-755 ns on its transistors (by hand, `signoff sim` of the model bench on a
-clone with the patch applied).
+0.1 % at tt_3v3_27, on the rise at mid-supply, where the transistors
+undershoot past the 1 mV band once more than the model does (design note
+40). The model's offset equals the transistors' to within 0.01 uV at
+0.2 V, mid-supply and VDD - 0.2 V at every corner. With the Miller fault
+planted, the model settles in 490 to 731 ns over the five corners, against
+493 to 763 ns on its transistors (by hand, `signoff sim` of the model bench
+on a clone with the patch applied).
 
 ## 9 Repository
 
