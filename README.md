@@ -6,7 +6,8 @@ MOS only. It drives the 5 pF sampling capacitor of an image sensor's column
 ADC from 0.2 V to VDD - 0.2 V, on a 3.0 V to 3.6 V supply from -40 C to 85 C.
 Its offset is trimmed at mid-supply, to 0.033 mV at its worst over 30
 mismatch samples against the specification's 0.4 mV, and stays there under
-fast supply ripple, which shifts the output's mean by 0.18 mV at most. Over the input range the offset moves from its trimmed
+100 mVpp of fast supply ripple (section 2), which shifts the output's mean
+by 0.18 mV at most. Over the input range the offset moves from its trimmed
 value, because near each rail one input pair is off and the other pair's
 own offset appears: the tracking error over mismatch reaches 1.08 mV with
 the trim at mid-code and 1.08 mV at each sample's own trimmed code (CI run
@@ -61,14 +62,14 @@ estimated wire load (cap_cpara) on every node.
 
 The pins of davit_rail are listed below.
 
-| Pin      | Direction | Function                                           |
-|----------|-----------|----------------------------------------------------|
-| VDD, VSS | supply    | 3.0 V to 3.6 V, ground                             |
-| INP      | input     | non-inverting input                                |
-| INN      | input     | inverting input, joined to OUT for unity gain      |
-| OUT      | output    | 5 pF sampling capacitor, 10 kOhm to mid-supply     |
-| IBIAS    | input     | 10 uA reference current pushed in from VDD         |
-| T5 to T0 | input     | trim code, static levels, T5 the MSB, 32 mid-code  |
+| Pin      | Direction | Function                                                                                           |
+|----------|-----------|----------------------------------------------------------------------------------------------------|
+| VDD, VSS | supply    | 3.0 V to 3.6 V, ground                                                                             |
+| INP      | input     | non-inverting input                                                                                |
+| INN      | input     | inverting input, joined to OUT for unity gain                                                      |
+| OUT      | output    | 5 pF sampling capacitor, 10 kOhm to mid-supply                                                     |
+| IBIAS    | input     | 10 uA reference current pushed in from VDD                                                         |
+| T5 to T0 | input     | trim code, static CMOS levels at VDD and VSS (1.2 V logic needs a level shifter), T5 the MSB, 32 mid-code |
 
 ## 2 Results
 
@@ -541,6 +542,10 @@ transistors' offset at each level (model_offset_0p5_uv and
 transistor_offset_0p5_uv at mid-supply). Any failed simulation, missing
 column or failed fit exits non-zero, and a .model parameter that the
 compiled model does not know fails the run.
+
+The defaults in model/davit_rail.va are not fitted to any corner. The
+agreement below holds only with the parameters that the model bench fits at
+each corner and prints (`python3 -m davit.model --corner NAME`).
 
 The agreement at each corner, from the model bench's logs of the CI run of
 section 2, is given below. Times are the longest
