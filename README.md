@@ -273,9 +273,10 @@ Two commands cover normal work:
     make test     # what CI runs: netlists, layouts, pytest, signoff run on each configuration
 
 `make` exits non-zero when a row is missed at tt_3v3_27, after the table.
-On a fresh clone with an empty HOME it took 5 min 25 s with its default of
-two jobs, held to two cores (netlists, layouts, extraction, the model and every bench at
-tt_3v3_27), and exited 0 after printing every row met.
+On a fresh clone with an empty HOME it took 8 min 39 s with its default of
+two jobs, held to two cores (netlists, layouts, extraction, the model and
+every bench at tt_3v3_27, the loop bench's turn-off sweeps among them), and
+exited 0 after printing every row met.
 
 Other targets are `make netlist` (build/netlist/CELL.spice from the
 schematics), `make layout` and `make extract` (section 7), `make size` (the
